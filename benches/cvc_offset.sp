@@ -1,0 +1,21 @@
+sorvane cvc offset with VR2 held at VR1
+.include benches/cvc.inc
+
+* both references at 1.6 V through 50 ohm, rising with VDDA
+VR1S vr1s 0 pwl(0 0 50n 0 150n 1.6)
+RVR1 vr1s vr1 50
+RVR2 vr1s vr2 50
+
+XSNS cx_drv cx_sns sensor gap_um=0.73783
+CPAR cx_sns 0 5p
+XCVC vdda 0 vddd vr1 vr2 ck1 ck2 ck2a rst hx pd cx_drv cx_sns vc cvc_path
+
+.tran 1n 2.2u 0 5n
+.control
+save v(ck1) v(vc) v(vr1)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata cvc_offset.txt v(ck1) v(vc) v(vr1)
+.endc
+.end

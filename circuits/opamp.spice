@@ -1,0 +1,42 @@
+* two-stage miller op-amp, nmos input, switched second miller capacitor for the reset phase
+* sizes from build/sizing/gmid_{tt,slow,fast}.csv (python3 sizing/opamp.py)
+.subckt opamp VDDA VSS INP INN OUT IB RST RST_B PD PD_B
+
+* bias mirror, 4 um fingers throughout so the ratios hold
+xmbias IB IB VSS VSS sg13_hv_nmos w=8u l=2u ng=2 ; gm/id 8 at l=2u, takes the 10 uA bias
+xmtail tail IB VSS VSS sg13_hv_nmos w=48u l=2u ng=12 ; 6 units, 60 uA tail
+xmsink OUT IB VSS VSS sg13_hv_nmos w=368u l=2u ng=92 ; 46 units, 460 uA second stage
+
+* input pair
+xminp stage1 INP tail VSS sg13_hv_nmos w=240u l=2u ng=24 ; gm/id 17 at 30 uA, 480 um2 for 0.45 mV pair vt sigma
+xminn mirror INN tail VSS sg13_hv_nmos w=240u l=2u ng=24
+
+* mirror load
+xmdiode mirror mirror VDDA VDDA sg13_hv_pmos w=320u l=0.6u ng=32 ; gm/id 19, l=0.6u to keep the length mismatch down
+xmload stage1 mirror VDDA VDDA sg13_hv_pmos w=320u l=0.6u ng=32
+
+* second stage
+xmout OUT stage1 VDDA VDDA sg13_hv_pmos w=1700u l=0.4u ng=170 ; gm/id 13.5 at fast, so gm2 stays over 6 mS
+
+* miller compensation
+xrz stage1 comp VSS rppd w=1u l=5u b=0 ; 1.34 kohm, lhp zero at 1.6 times the unity-gain frequency
+xcc comp OUT cap_cmim w=46u l=46u ; 3.2 pF for 26 MHz
+xcc2 reset_plate OUT cap_cmim w=73u l=73u ; 8.0 pF, 2.5 cc
+
+* second miller capacitor, in while RST is high
+* the plate floats between reset phases and keeps its charge, so the switch closes onto the voltage it left
+* the pmos conducts alone because comp rests at vdda less one vsg
+xmcc2 reset_plate RST_B comp VDDA sg13_hv_pmos w=20u l=0.4u ng=2 ; 320 ohm at tt, 420 ohm at slow
+xmcc2dummy comp RST comp VDDA sg13_hv_pmos w=10u l=0.4u ng=1 ; half size, takes up the switch's charge on comp
+
+* power-down
+xmpdbias IB PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xmpdmirror mirror PD_B VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1
+xmpdstage1 stage1 PD_B VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1
+
+* estimated wire loads
+cwstage1 stage1 VSS 20f
+cwmirror mirror VSS 10f
+cwtail tail VSS 10f
+cwout OUT VSS 60f
+.ends opamp

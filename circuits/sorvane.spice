@@ -1,0 +1,51 @@
+* sorvane converter top level
+* the control logic is the synthesised netlist, built by make into build/ctrl/sorvane_ctrl.spice
+.subckt sorvane VDDA VSS VDDD VR1 VR2 VCR CX_DRV CX_SNS CLK RST_N PD FOUT
+
+* control logic and output driver
+* buf_8 drives the 5 pF output load with edges of a few ns
+* logic-side nets carry a d_ prefix, because SPICE names ignore case and ck1 would be CK1
+XCTRL CLK RST_N PD TRIP d_ck1 d_ck2 d_ck2a d_int_rst d_hx d_cmp_clk d_bias_pd fout_core VDDD VSS sorvane_ctrl
+XFOUT FOUT fout_core VDDD VSS sg13g2_buf_8
+
+* level shifters, one a phase
+XLSCK1 VDDA VSS VDDD d_ck1 CK1 CK1_B level_shifter
+XLSCK2 VDDA VSS VDDD d_ck2 CK2 CK2_B level_shifter
+XLSCK2A VDDA VSS VDDD d_ck2a CK2A CK2A_B level_shifter
+XLSRST VDDA VSS VDDD d_int_rst RST RST_B level_shifter
+XLSHX VDDA VSS VDDD d_hx HX HX_B level_shifter
+XLSCMP VDDA VSS VDDD d_cmp_clk CMP CMP_B level_shifter
+XLSPD VDDA VSS VDDD d_bias_pd PDA PDA_B level_shifter
+
+* bias
+XBIAS VDDA VSS PDA PDA_B IBA IBB IBC bias
+
+* capacitance-to-voltage converter
+* op-amp A takes its second Miller capacitor in ck2, after M5 has closed the loop
+XOPA VDDA VSS VR1 CX_SNS VC IBA CK2 CK2_B PDA PDA_B opamp
+XCVCSW VDDA VSS VR1 VR2 CX_DRV CX_SNS VC CR_FAR CF_FAR CK1 CK1_B CK2 CK2_B CK2A CK2A_B cvc_switch
+XCVCCAP CX_SNS CR_FAR CF_FAR VSS cvc_caps
+
+* integrator
+XINTSW VDDA VSS VR1 VC XB VO C1L C1R C1HL C2R CK1 CK1_B CK2 CK2_B RST RST_B HX HX_B int_switch
+XINTCAP C1L C1R C1HL XB C2R VSS int_caps
+XOPB VDDA VSS VR1 XB VO IBB RST RST_B PDA PDA_B opamp
+
+* comparator, cleared with the bias off
+XCMP VDDA VSS VDDD VO VCR IBC CMP CMP_B PDA PDA_B TRIP comparator
+
+* estimated wire loads of the top-level routing
+CWCK1 CK1 VSS 60f
+CWCK1B CK1_B VSS 60f
+CWCK2 CK2 VSS 60f
+CWCK2B CK2_B VSS 60f
+CWCK2A CK2A VSS 30f
+CWCK2AB CK2A_B VSS 30f
+CWRST RST VSS 40f
+CWRSTB RST_B VSS 40f
+CWHX HX VSS 20f
+CWHXB HX_B VSS 20f
+CWVC VC VSS 80f
+CWVO VO VSS 50f
+CWTRIP TRIP VSS 20f
+.ends sorvane

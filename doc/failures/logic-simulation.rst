@@ -1,0 +1,59 @@
+Transistor-level control logic in ngspice
+=========================================
+
+Failure
+-------
+
+The whole-converter and power-down testbenches simulate the synthesised
+control logic as the kit's sg13g2 standard cells, down to their lv PSP
+transistors. With ngspice's default tolerances these runs stopped with
+"Timestep too small" at chaotic times between 0.2 and 5 us, with the trouble
+reported at CLK, PD, RST_N, VR1 or an internal flip-flop net, and nodes inside
+the flip-flops were seen at -5.8 V and +4.8 V just before the stop.
+
+Cause
+-----
+
+A smaller deck of two toggle flip-flops (sg13g2_dfrbpq_1, each with an
+sg13g2_inv_1 from Q back to D, the second clocked by the first's Q), CLK at
+16 MHz through 100 ohm with 2 ns edges, showed two separate faults at tt, 1.2 V:
+
+* Wrong logic. With the default charge tolerance chgtol = 1e-14 C the time
+  step is not limited by the cells' internal charges, which are only a few fC
+  at a 1.2 V swing. The simulator crossed a Q edge of under 0.1 ns in one step
+  of 0.69 ns and accepted it, trapezoidal integration then rang on Q, and
+  flip-flops missed edges: after 157 clock edges the first flip-flop had made
+  40 rising edges before the stop instead of 79. With chgtol = 1e-16 the
+  second flip-flop was still wrong; with chgtol = 1e-17 both counted right.
+* Stops. At a node held by a small resistor from an ideal source (CLK and
+  RST_N through 100 ohm, VR1 through 50 ohm, a supply branch) Newton failed
+  to converge once the step had shrunk far enough for the transistors' charge
+  terms to outweigh the resistor, and the step was cut to zero. Trapezoidal
+  integration stopped in every variant tried with chgtol = 1e-17, at 0.25 to
+  9 us depending on the clock phase and corner. Gear integration of order 2
+  did not stop.
+
+Attempts, all on the whole converter at Cx = 24 pF and tt unless named:
+
+1. Trapezoidal with reltol 1e-4, with rshunt 1e7 to 1e12, with gmin (which the
+   compiled PSP model ignores), with KLU, itl4, xmu, trtol and maxord 1, with
+   smooth sources, input capacitances and no input resistors: stopped between
+   0.2 and 5 us.
+2. Gear with chgtol = 1e-16 and trtol = 40: the logic alone ran 12 us at the
+   three corners in 620 to 690 s, but the whole converter stopped at 1.13 us
+   (CLK), and at 1.44 us (VR1) without trtol.
+3. Relaxed tolerances, reltol 5e-3, vntol 5e-5, abstol 1e-11 and rshunt 1e11:
+   stopped at 0.53 us on an internal net of the logic with trapezoidal
+   integration, and at 0.88 us (VR1) with Gear.
+4. Gear with chgtol = 1e-17 and abstol = 1e-14 on the two-flip-flop deck:
+   10 us with every edge counted right at tt, at slow (1.08 V, -40 C), at fast
+   (1.32 V, 125 C) and with the clock moved by 1 ns and 3.3 ns, about 31000
+   time steps and 50 s each. Backward Euler (maxord 1) with the same
+   tolerances stopped at 8.4 us.
+
+Fix
+---
+
+Every testbench that runs the standard cells or switches the level shifters
+sets ``method=gear chgtol=1e-17 abstol=1e-14`` in its deck, with a comment that
+points here.

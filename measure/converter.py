@@ -1,0 +1,124 @@
+"""Step count, wake time and supply current of a whole-converter run.
+
+Reads the converter bench's record (converter.txt in $SIGNOFF_DIR, or a path given on the
+command line) and prints n_error, wake_us and idd_ma with the figures behind them.
+"""
+
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from measure.capacitor import ramp_capacitance
+from measure.edges import crossings
+from measure.wave import MeasureError, figure, load
+
+# capacitor-ratio theory, in units of the arrays (circuits/cvc_caps.spice, circuits/int_caps.spice)
+CF_UNITS = 20
+CR_UNITS = 3
+C1_UNITS = 10
+C2_UNITS = 16
+SLOTS = 8
+RESET_SLOTS = 3
+
+VECTORS = ["time", "v(clk)", "v(pd)", "v(fout)", "v(xdut.d_int_rst)", "i(vdda)", "i(vddd)",
+           "v(unit_top)", "i(vunit)", "v(kcx)", "v(vr1s)", "v(vr2s)", "v(vcrs)"]
+
+
+def n_ratio(cx, unit, vr1, vr2, vcr):
+    c_f = CF_UNITS * unit
+    c_r = CR_UNITS * unit
+    if cx <= c_r:
+        raise MeasureError(f"Cx = {cx:.3g} F lies at or below C_R = {c_r:.3g} F")
+    return (vcr - vr1) * C2_UNITS * c_f / (C1_UNITS * (cx - c_r) * (vr2 - vr1))
+
+
+def worse(errors):
+    """The error of largest magnitude, keeping its sign."""
+    if not errors:
+        raise MeasureError("no ramp to judge")
+    return max(errors, key=abs)
+
+
+def measure(waves, vddd):
+    time = waves["time"]
+    half = vddd / 2
+
+    clock = crossings(time, waves["v(clk)"], half, "rise")
+    if clock.size < 16:
+        raise MeasureError(f"only {clock.size} CLK edges in the record")
+    slot = float(np.median(np.diff(clock)))
+    cycle = SLOTS * slot
+
+    release = crossings(time, waves["v(pd)"], half, "fall")
+    if release.size != 1:
+        raise MeasureError(f"expected one PD release, found {release.size}")
+    release = float(release[0])
+
+    edges = crossings(time, waves["v(fout)"], half, "both")
+    edges = edges[edges > release]
+    if edges.size < 3:
+        raise MeasureError(f"only {edges.size} FOUT edges after PD release; three ramps need three")
+    resets = crossings(time, waves["v(xdut.d_int_rst)"], half, "fall")
+
+    counts = []
+    for edge in edges[:3]:
+        before = resets[(resets > release) & (resets < edge)]
+        if before.size == 0:
+            raise MeasureError(f"no integrator reset before the FOUT edge at {edge:.4g} s")
+        start = before[-1] - RESET_SLOTS * slot
+        cycles = (edge - start) / cycle
+        if abs(cycles - round(cycles)) > 0.15:
+            raise MeasureError(f"ramp ending at {edge:.4g} s lasts {cycles:.3f} cycles, not a whole number")
+        counts.append(int(round(cycles)))
+
+    pick = time > 0.5 * cycle
+    level = lambda name: float(np.median(waves[name][pick]))
+    unit = ramp_capacitance(time, waves["v(unit_top)"], waves["i(vunit)"])
+    cx = level("v(kcx)") * 1e-12
+    ratio = n_ratio(cx, unit, level("v(vr1s)"), level("v(vr2s)"), level("v(vcrs)"))
+
+    supply = -(waves["i(vdda)"] + waves["i(vddd)"])
+    window = (time >= edges[0]) & (time <= edges[1])
+    if np.count_nonzero(window) < 10:
+        raise MeasureError("too few samples between the first and second trips")
+    idd = np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
+
+    return {
+        "n_error": worse([count - ratio for count in counts[:2]]),
+        "wake_us": (edges[0] - release) * 1e6,
+        "idd_ma": idd * 1e3,
+        "n1": counts[0],
+        "n2": counts[1],
+        "n3": counts[2],
+        "n_ratio": ratio,
+        "unit_pf": unit * 1e12,
+        "f_khz": 1e-3 / (2 * counts[1] * cycle),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("record", nargs="?")
+    parser.add_argument("--vddd", type=float, default=None)
+    args = parser.parse_args(argv)
+    try:
+        record = args.record or pathlib.Path(os.environ["SIGNOFF_DIR"]) / "converter.txt"
+        vddd = args.vddd if args.vddd is not None else float(os.environ["SIGNOFF_VDDD"])
+    except KeyError as missing:
+        print(f"measure.converter: {missing} is not set and no value was given", file=sys.stderr)
+        return 2
+    try:
+        results = measure(load(record, VECTORS), vddd)
+        for name, value in results.items():
+            figure(name, value)
+    except MeasureError as error:
+        print(f"measure.converter: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,168 @@
+// Conversion control of the sorvane converter.
+// The slot counter is a Johnson counter, so every phase is a two-input function of flip-flops of which only
+// one changes at a time, and no phase can glitch.
+module sorvane_ctrl (
+    input  logic CLK,
+    input  logic RST_N,
+    input  logic PD,
+    input  logic TRIP,
+    output logic ck1,
+    output logic ck2,
+    output logic ck2a,
+    output logic int_rst,
+    output logic hx,
+    output logic cmp_clk,
+    output logic bias_pd,
+    output logic FOUT
+);
+
+    localparam int WAKE_CYCLES = 8;
+
+    logic       gclk;
+    logic       sleep;
+    logic       sleep_clear_n;
+    logic       sleep_request;
+    logic       sleep_set;
+    logic       sleep_open;
+    logic [1:0] reset_sync;
+    logic       reset_n;
+    logic [1:0] pd_sync;
+    logic       pd_req;
+    logic       safe;
+    logic       run;
+    logic [3:0] johnson;
+    logic [7:0] slot;
+    logic [2:0] wait_count;
+    logic       reset_cycle;
+    logic       ck2a_cut;
+    logic       go_safe;
+    logic       leave_safe;
+    logic       wake_done;
+    logic       holding;
+    logic       capture;
+
+    // clock gate
+    // the sleep request flips on a falling gclk edge, while CLK is low, so the gate never cuts a pulse
+    assign gclk = CLK & ~sleep;
+    assign sleep_clear_n = PD & RST_N;
+
+    always_ff @(negedge gclk or negedge reset_n)
+        if (!reset_n) sleep_request <= 1'b0;
+        else          sleep_request <= safe && pd_req;
+
+    // sleep latch, placed by hand
+    // it is transparent while the clear is asserted or a request stands, and its data and enable never move
+    // against each other, so PD rising cannot race it; no flip-flop is held in reset while CLK runs, because
+    // its floating nodes stop the transistor-level simulation
+    sg13g2_and2_1 sleep_data (
+        .A(sleep_clear_n),
+        .B(sleep_request),
+        .X(sleep_set)
+    );
+    sg13g2_nand2b_1 sleep_enable (
+        .A_N(sleep_request),
+        .B  (sleep_clear_n),
+        .Y  (sleep_open)
+    );
+    sg13g2_dlhq_1 sleep_latch (
+        .D   (sleep_set),
+        .GATE(sleep_open),
+        .Q   (sleep)
+    );
+
+    // reset release and power-down request synchronisers
+    always_ff @(posedge gclk or negedge RST_N)
+        if (!RST_N) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    assign reset_n = reset_sync[1];
+
+    always_ff @(posedge gclk or negedge reset_n)
+        if (!reset_n) pd_sync <= 2'b11;
+        else          pd_sync <= {pd_sync[0], PD};
+    assign pd_req = pd_sync[1];
+
+    // slot decode
+    // 0000 0001 0011 0111 1111 1110 1100 1000 are slots 0 to 7; the safe state holds 1111, slot 4
+    assign slot[0] = ~johnson[3] & ~johnson[0];
+    assign slot[1] =  johnson[0] & ~johnson[1];
+    assign slot[2] =  johnson[1] & ~johnson[2];
+    assign slot[3] =  johnson[2] & ~johnson[3];
+    assign slot[4] =  johnson[3] &  johnson[0];
+    assign slot[5] =  johnson[1] & ~johnson[0];
+    assign slot[6] =  johnson[2] & ~johnson[1];
+    assign slot[7] =  johnson[3] & ~johnson[2];
+
+    assign go_safe    = !safe && pd_req && slot[3];
+    assign leave_safe = safe && !pd_req;
+    assign wake_done  = !safe && !run && reset_cycle && slot[2];
+    assign holding    = leave_safe || (!safe && !run && !wake_done);
+    assign capture    = run && slot[7] && TRIP;
+
+    always_ff @(posedge gclk or negedge reset_n)
+        if (!reset_n) begin
+            safe        <= 1'b1;
+            run         <= 1'b0;
+            johnson     <= 4'b1111;
+            wait_count  <= '0;
+            reset_cycle <= 1'b0;
+            FOUT        <= 1'b0;
+        end else if (go_safe) begin
+            safe        <= 1'b1;
+            run         <= 1'b0;
+            johnson     <= 4'b1111;
+            reset_cycle <= 1'b0;
+            FOUT        <= 1'b0;
+        end else if (safe) begin
+            if (leave_safe) begin
+                safe       <= 1'b0;
+                johnson    <= {johnson[2:0], ~johnson[3]};
+                wait_count <= '0;
+            end
+        end else begin
+            johnson <= {johnson[2:0], ~johnson[3]};
+
+            // wake wait, ended by a reset cycle whose comparison is the first that counts
+            if (!run && slot[7]) begin
+                wait_count <= wait_count + 3'd1;
+                if (wait_count == 3'(WAKE_CYCLES - 1)) reset_cycle <= 1'b1;
+            end
+            if (wake_done) run <= 1'b1;
+
+            // trip capture at the start of slot 0
+            if (capture) begin
+                FOUT        <= ~FOUT;
+                reset_cycle <= 1'b1;
+            end else if (slot[6]) begin
+                reset_cycle <= 1'b0;
+            end
+        end
+
+    // phases
+    // ck1, ck2 and cmp_clk are decoded from two counter bits each; int_rst and hx are registered
+    assign ck1     = ~johnson[3] & ~johnson[2];
+    assign ck2     =  johnson[3] &  johnson[2];
+    assign cmp_clk =  johnson[3] & ~johnson[2];
+    assign bias_pd = safe;
+
+    always_ff @(posedge gclk or negedge reset_n)
+        if (!reset_n) begin
+            int_rst <= 1'b1;
+            hx      <= 1'b0;
+        end else if (go_safe || (safe && !leave_safe)) begin
+            int_rst <= 1'b1;
+            hx      <= 1'b0;
+        end else begin
+            // int_rst stays high through the wake wait and falls with ck1 of its last cycle
+            int_rst <= holding || ((slot[7] || slot[0] || slot[1]) && (capture || (reset_cycle && !slot[7])));
+            hx      <= (slot[3] || slot[4] || slot[5]) && reset_cycle;
+        end
+
+    // advanced phase
+    // ck2a_cut rises on the falling CLK edge inside slot 6, opening M5 half a slot before the other ck2 switches
+    always_ff @(negedge gclk or negedge reset_n)
+        if (!reset_n) ck2a_cut <= 1'b0;
+        else          ck2a_cut <= !safe && slot[6];
+
+    assign ck2a = ck2 & ~ck2a_cut;
+
+endmodule
