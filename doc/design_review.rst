@@ -32,7 +32,10 @@ pending list.
        against a 1 uA limit.
      - CLK is gated at the input under a sleep latch that the controller sets
        once the safe state is applied and PD falling clears.
-     - powerdown_current row at 125 C with CLK running.
+     - powerdown_current row at 125 C with CLK running: met at tt and slow,
+       missed at fast (2.95 uA, 2.67 uA of it logic leakage on VDDD), so the
+       plan's fallback, the logic behind an sg13_hv PMOS header with clamps
+       that hold the safe state, is open and in the pending list.
    * - DR3
      - major
      - With C1/C2 = 1/2 the step-count margin at fast and 12 pF is 16.7 mV,

@@ -11,11 +11,6 @@ the run stopped at 10 ps with trouble at node VR1. With supply ramps and CLK
 running from the start, flip-flops held in reset while clocked left floating
 internal nodes, and the run stopped within the first microsecond.
 
-An operating point at full supplies, started from ``.nodeset`` lines that give
-the safe state, converged at tt and fast but not at slow, and at tt it
-converged or failed with nothing changed but the order of two bench elements
-in the deck.
-
 Cause
 -----
 
@@ -24,15 +19,25 @@ single starting point, and the second Miller capacitor of each op-amp floats
 while its reset switch is open. With ``uic`` every node starts at 0 V, and the
 references stepped at once to 1.6 and 2.1 V into their 50 ohm resistors.
 
-Fix
----
+Fix, and what is still open
+---------------------------
 
-The whole-converter and power-down testbenches (``benches/top.inc``) start
-from the unpowered chip, whose operating point is all zeros. VDDD rises in the
-first 50 ns, VDDA and the three references rise together from 50 to 150 ns
-with RST_N still low, which is the order the architecture asks of the system,
-RST_N rises at 200 ns and CLK starts at 220 ns, so no flip-flop is clocked
-while it is held in reset. PD falls at 302 ns. A 0.6 us run of this start at
-tt, slow and fast showed the safe state (ck2 and bias_pd high on both
-supplies) through the ramps and bias_pd falling after PD release. The
-time-step settings are those of the note on transistor-level control logic.
+The whole-converter and power-down testbenches (``benches/top.inc``) start from
+an operating point at full supplies with RST_N low. ``.nodeset`` lines give
+Newton the safe state that RST_N forces (phases, level-shifter outputs, bias
+power-down, comparator output), a 1 pA/V shunt on every node and 1000
+operating-point iterations let it converge, and CLK starts 18 ns after RST_N
+rises, so no flip-flop is clocked while it is held in reset. PD falls at
+302 ns.
+
+This start converges at tt and fast. At slow (ss, 3.0 V, -40 C, 1.08 V) the
+operating point fails, and at tt it converged or failed with nothing changed
+but the order of two bench elements in the deck, so the start is fragile; the
+slow rows of the whole converter are open in the pending list for this reason.
+
+The other start, tried in development runs: VDDD ramped in the first 50 ns,
+VDDA and the references from 50 to 150 ns with RST_N low, from the all-zero
+operating point of the unpowered chip. A 0.6 us run of it held the safe state
+through the ramps at tt, slow and fast, the power-down bench with it gave the
+figures at slow and fast, but converter_24p with it at slow stopped at 1.75 us
+with a too-small time step at CLK.

@@ -45,7 +45,14 @@ Attempts, all on the whole converter at Cx = 24 pF and tt unless named:
 3. Relaxed tolerances, reltol 5e-3, vntol 5e-5, abstol 1e-11 and rshunt 1e11:
    stopped at 0.53 us on an internal net of the logic with trapezoidal
    integration, and at 0.88 us (VR1) with Gear.
-4. Gear with chgtol = 1e-17 and abstol = 1e-14 on the two-flip-flop deck:
+4. Trapezoidal with chgtol = 1e-17 and abstol = 1e-14 on the whole converter:
+   stopped at 0.56 us (VR1); with vntol = 1e-7 as well it ran to 7.13 us in
+   18 CPU minutes, with FOUT edges at 5.16 and 6.16 us (two cycles a ramp, as
+   N = 2 at 24 pF asks), and then stopped at CLK. The same settings on the
+   two-flip-flop deck stopped at 0.66 to 9.8 us even with CLK and RST_N driven
+   through 1 milliohm, so the stops come from trapezoidal integration of these
+   charges, not from the 100 ohm inputs.
+5. Gear with chgtol = 1e-17 and abstol = 1e-14 on the two-flip-flop deck:
    10 us with every edge counted right at tt, at slow (1.08 V, -40 C), at fast
    (1.32 V, 125 C) and with the clock moved by 1 ns and 3.3 ns, about 31000
    time steps and 50 s each. Backward Euler (maxord 1) with the same
@@ -56,4 +63,15 @@ Fix
 
 Every testbench that runs the standard cells or switches the level shifters
 sets ``method=gear chgtol=1e-17 abstol=1e-14`` in its deck, with a comment that
-points here.
+points here. With it the whole converter ran to the end at tt and fast, with
+every ramp a whole number of cycles (runs dev2-converter_12p-tt,
+dev2-converter_24p-tt, dev-converter_12p-fast, dev-converter_24p-fast).
+
+Still open: the cost. Gear takes about twice the steps of trapezoidal
+integration, about 6000 steps a microsecond at 60 ms a step, so a
+whole-converter run takes 30 to 46 CPU minutes (converter_12p at tt 2744 s),
+against the 10 minutes aimed at. KLU was slower than the default sparse solver
+on the first 1.2 us. The 990 lv transistors of the control logic are about
+four fifths of the devices. The one stop seen with Gear, at CLK after 1.75 us
+of converter_24p at slow, came with the ramped start of the note on the
+testbench start.

@@ -39,7 +39,40 @@ runs from VDDD (1.08 to 1.32 V) on the kit's sg13g2 standard cells.
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic (no layout is drawn yet), from `signoff sim` runs of
+2026-12-24 with `--out build/signoff/RUN`; the run is named in the last column.
+The whole sign-off run of CI makes them again. tt is 3.3 V, 27 C, VDDD 1.2 V;
+slow is ss, 3.0 V, -40 C, 1.08 V with the high capacitor and resistor corners;
+fast is ff, 3.6 V, 125 C, 1.32 V with the low ones.
+
+| row | limit | tt | slow | fast | run |
+|---|---|---|---|---|---|
+| function_typical_12p (n_error at 12 pF) | -1 to 1 | **+0.443** (N = 4, N_ratio 3.557, F = 250 kHz) | | | dev2-converter_12p-tt |
+| function_typical_24p (n_error at 24 pF) | -1 to 1 | **+0.476** (N = 2, N_ratio 1.524, F = 500 kHz) | | | dev2-converter_24p-tt |
+| steps_12p | -1 to 1 | +0.443 | not measured: operating point fails | -0.101 (N = 3, N_ratio 3.101) | dev2-converter_12p-tt, dev-converter_12p-fast |
+| steps_24p | -1 to 1 | +0.476 | not measured: operating point fails | -0.354 (N = 1, N_ratio 1.354) | dev2-converter_24p-tt, dev-converter_24p-fast |
+| wake | at most 10 us | 4.86 us | not measured | 4.36 us | as steps_24p |
+| supply_current (3.3 V, 27 C) | at most 2.4 mA | 1.22 mA | 1.09 mA with an earlier bench order; not measured with this one | 1.40 mA | dev2-converter_24p-tt, dev-converter_24p-slow, dev-converter_24p-fast |
+| powerdown_current (125 C, CLK running) | at most 1 uA | 0.59 uA | 0.11 uA | **2.95 uA, missed** | dev-powerdown, dev3-powerdown |
+| cvc_offset (30 samples a corner) | -6 to 6 mV | 0.27 to 0.33 mV | -0.23 to -0.00 mV | 0.85 to 0.96 mV | lead-offset, dev3-offset |
+| cvc_slope | -2 to 2 % | +0.018 % | -0.430 % | +0.001 % | dev-blocks |
+| opamp_gain | at least 69 dB | 85.4 dB | 85.0 dB | 84.3 dB | dev-blocks |
+| opamp_ugbw | at least 17 MHz | 25.3 MHz | 29.1 MHz | 21.1 MHz | dev-blocks |
+| opamp_pm | at least 55 deg | 70.0 deg | 74.1 deg | 64.0 deg | dev-blocks |
+| stability (least loop margin) | at least 55 deg | 79.9 deg | 84.1 deg | 74.8 deg | dev-blocks |
+| startup | at most 4 us | 1.34 us | 1.54 us | 1.16 us | dev-blocks |
+| model_step_*, logic_bench, logic_reset, flow_* | | not built yet | | | |
+
+Block figures outside the rows, same runs: op-amp 542 uA and gm2 7.7 / 8.7 /
+6.4 mS; bias 38 uA, output 10.07 / 6.95 / 15.75 uA; level shifter delay 1.42 /
+1.77 / 1.17 ns; comparator delay 1.10 / 1.58 / 1.05 ns (tt / slow / fast).
+The fast step counts are N = ceil(N_ratio - 0.5) of the half-C1 branch.
+
+Open: the slow corner of the whole converter, whose operating point does not
+converge in the committed bench; the power-down current at fast; the speed of
+the whole-converter runs (30 to 46 CPU minutes each against a 10-minute aim);
+and the model, logic bench, reset test, flow and layout. Each stands in
+`signoff/pending` with its reason.
 
 ## Commands
 
