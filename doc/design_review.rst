@@ -71,8 +71,9 @@ pending list.
      - Level-shifter pull-downs have about 0.25 V of overdrive at slow, -40 C
        and 1.08 V.
      - Pull-downs 4.0 times the n/p ratio of the kit's level-up cell.
-     - level_shifter testbench at slow (delay 1.8 ns); every whole-circuit row
-       at slow.
+     - level_shifter testbench at slow (delay 1.77 ns, run dev-blocks); every
+       whole-circuit row at slow, open while the whole-converter bench's
+       operating point fails at slow.
    * - S1
      - major
      - With N = ceil(N_ratio) the error N - N_ratio lies anywhere from 0 to 1,

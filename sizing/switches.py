@@ -25,13 +25,13 @@ vb b 0 {level - 0.01}
 xm1 a g b {body} {model} w={WIDTH_UM}u l={length}u ng=2
 .control
 op
-print -0.01/i(vb)
+print 0.01/i(vb)
 .endc
 .end
 """
     log = ngspice(deck, folder, "ron")
     for line in log.splitlines():
-        if "-0.01/i(vb)" in line and "=" in line:
+        if "0.01/i(vb)" in line and "=" in line:
             return float(line.split("=")[1])
     raise RuntimeError(f"no resistance in {folder}")
 
