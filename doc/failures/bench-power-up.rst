@@ -40,4 +40,9 @@ VDDA and the references from 50 to 150 ns with RST_N low, from the all-zero
 operating point of the unpowered chip. A 0.6 us run of it held the safe state
 through the ramps at tt, slow and fast, the power-down bench with it gave the
 figures at slow and fast, but converter_24p with it at slow stopped at 1.75 us
-with a too-small time step at CLK.
+with a too-small time step at CLK, and converter_12p with it at slow had not
+finished after 100 minutes, sharing eight cores with ten other runs (runs
+dev3-converter_24p-slow and dev3-converter_12p-slow). The same deck for
+converter_24p at slow with 50 fF more on each of CLK, RST_N and PD ran past
+2.5 us without a stop in one 28 CPU-minute run; an estimated wire load on the
+macro's input pins is the next step to try, not yet taken.

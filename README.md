@@ -41,7 +41,10 @@ runs from VDDD (1.08 to 1.32 V) on the kit's sg13g2 standard cells.
 
 All figures are schematic (no layout is drawn yet), from `signoff sim` runs of
 2026-12-24 with `--out build/signoff/RUN`; the run is named in the last column.
-The whole sign-off run of CI makes them again. tt is 3.3 V, 27 C, VDDD 1.2 V;
+The whole sign-off run of commit 3b4c468 (`bash .ci/run` on a fresh clone,
+2026-12-24, SIGNOFF OPEN, 58 minutes on 8 cores, 295 CPU minutes) gave the same
+figures at tt and fast, 2.95 / 0.115 / 0.589 uA of power-down current
+(fast / slow / tt), and no value at slow for the whole-converter rows. tt is 3.3 V, 27 C, VDDD 1.2 V;
 slow is ss, 3.0 V, -40 C, 1.08 V with the high capacitor and resistor corners;
 fast is ff, 3.6 V, 125 C, 1.32 V with the low ones.
 
