@@ -32,7 +32,11 @@ print 0.01/i(vb)
     log = ngspice(deck, folder, "ron")
     for line in log.splitlines():
         if "0.01/i(vb)" in line and "=" in line:
-            return float(line.split("=")[1])
+            value = float(line.split("=")[1])
+            # a switch passes current from a to b, so anything but a positive resistance is a broken deck
+            if not value > 0:
+                raise RuntimeError(f"resistance {value} ohm in {folder} is not positive")
+            return value
     raise RuntimeError(f"no resistance in {folder}")
 
 

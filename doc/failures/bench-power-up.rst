@@ -31,7 +31,8 @@ rises, so no flip-flop is clocked while it is held in reset. PD falls at
 302 ns.
 
 This start converges at tt and fast. At slow (ss, 3.0 V, -40 C, 1.08 V) the
-operating point fails, and at tt it converged or failed with nothing changed
+converter benches' operating point fails (the power-down bench's, at slow and
+125 C, converges), and at tt it converged or failed with nothing changed
 but the order of two bench elements in the deck, so the start is fragile; the
 slow rows of the whole converter are open in the pending list for this reason.
 
