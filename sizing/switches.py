@@ -2,12 +2,14 @@
 """On-resistance of sg13_hv transmission gates at the reference levels, per um of width."""
 
 import argparse
+import math
 import pathlib
 
 from kit import CORNERS, header, ngspice
 
 LEVELS = (1.6, 2.1, 2.45)
 WIDTH_UM = 10.0
+OFF_OHM = 1e10
 
 
 def resistance(corner, device, level, folder):
@@ -33,7 +35,10 @@ print 0.01/i(vb)
     for line in log.splitlines():
         if "0.01/i(vb)" in line and "=" in line:
             value = float(line.split("=")[1])
-            # a switch passes current from a to b, so anything but a positive resistance is a broken deck
+            # under 1 pA for the 10 mV across it the device is off, and leakage may take either sign
+            if abs(value) > OFF_OHM:
+                return math.inf
+            # a conducting switch passes current from a to b, so anything else is a broken deck
             if not value > 0:
                 raise RuntimeError(f"resistance {value} ohm in {folder} is not positive")
             return value
@@ -50,7 +55,8 @@ def main():
         for level in LEVELS:
             rn = resistance(corner, "nmos", level, out / "runs" / f"ron_{corner}_n_{level}") * WIDTH_UM
             rp = resistance(corner, "pmos", level, out / "runs" / f"ron_{corner}_p_{level}") * WIDTH_UM
-            lines.append(f"{corner},{level},{rn:.0f},{rp:.0f},{rn * rp / (rn + rp):.0f}")
+            gate = 1 / (1 / rn + 1 / rp)
+            lines.append(f"{corner},{level},{rn:.0f},{rp:.0f},{gate:.0f}")
     path = out / "switch_ron.csv"
     path.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
