@@ -1,12 +1,15 @@
 * sorvane converter top level
-* the control logic is the synthesised netlist, built by make into build/ctrl/sorvane_ctrl.spice
 .subckt sorvane VDDA VSS VDDD VR1 VR2 VCR CX_DRV CX_SNS CLK RST_N PD FOUT
 
-* control logic and output driver
-* buf_8 drives the 5 pF output load with edges of a few ns
-* logic-side nets carry a d_ prefix, because SPICE names ignore case and ck1 would be CK1
-XCTRL CLK RST_N PD TRIP d_ck1 d_ck2 d_ck2a d_int_rst d_hx d_cmp_clk d_bias_pd fout_core VDDD VSS sorvane_ctrl
-XFOUT FOUT fout_core VDDD VSS sg13g2_buf_8
+* control logic on the switched rail VDDS, and the always-on power control on VDDD
+* the logic is the synthesised netlist, built by make into build/ctrl/sorvane_ctrl.spice, or its
+* co-simulated RTL in the step-count benches
+* logic-side nets carry a c_ prefix and isolated ones a d_ prefix, because SPICE names ignore case
+XCTRL core_clk core_rst_n core_pd TRIP c_ck1 c_ck2 c_ck2a c_int_rst c_hx c_cmp_clk c_bias_pd c_fout
++ pd_ack ready VDDS VSS sorvane_ctrl
+XPWR VDDD VSS VDDS CLK RST_N PD core_clk core_rst_n core_pd pd_ack ready
++ c_ck1 c_ck2 c_ck2a c_int_rst c_hx c_cmp_clk c_bias_pd c_fout
++ d_ck1 d_ck2 d_ck2a d_int_rst d_hx d_cmp_clk d_bias_pd FOUT power_control
 
 * level shifters, one a phase
 XLSCK1 VDDA VSS VDDD d_ck1 CK1 CK1_B level_shifter

@@ -13,17 +13,13 @@ module sorvane_ctrl (
     output logic hx,
     output logic cmp_clk,
     output logic bias_pd,
-    output logic FOUT
+    output logic FOUT,
+    output logic pd_ack,
+    output logic ready
 );
 
     localparam int WAKE_CYCLES = 8;
 
-    logic       gclk;
-    logic       sleep;
-    logic       sleep_clear_n;
-    logic       sleep_request;
-    logic       sleep_set;
-    logic       sleep_open;
     logic [1:0] reset_sync;
     logic       reset_n;
     logic [1:0] pd_sync;
@@ -41,45 +37,22 @@ module sorvane_ctrl (
     logic       holding;
     logic       capture;
 
-    // clock gate
-    // the sleep request flips on a falling gclk edge, while CLK is low, so the gate never cuts a pulse
-    assign gclk = CLK & ~sleep;
-    assign sleep_clear_n = PD & RST_N;
-
-    always_ff @(negedge gclk or negedge reset_n)
-        if (!reset_n) sleep_request <= 1'b0;
-        else          sleep_request <= safe && pd_req;
-
-    // sleep latch, placed by hand
-    // it is transparent while the clear is asserted or a request stands, and its data and enable never move
-    // against each other, so PD rising cannot race it; no flip-flop is held in reset while CLK runs, because
-    // its floating nodes stop the transistor-level simulation
-    sg13g2_and2_1 sleep_data (
-        .A(sleep_clear_n),
-        .B(sleep_request),
-        .X(sleep_set)
-    );
-    sg13g2_nand2b_1 sleep_enable (
-        .A_N(sleep_request),
-        .B  (sleep_clear_n),
-        .Y  (sleep_open)
-    );
-    sg13g2_dlhq_1 sleep_latch (
-        .D   (sleep_set),
-        .GATE(sleep_open),
-        .Q   (sleep)
-    );
-
     // reset release and power-down request synchronisers
-    always_ff @(posedge gclk or negedge RST_N)
+    always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N) reset_sync <= 2'b00;
         else        reset_sync <= {reset_sync[0], 1'b1};
     assign reset_n = reset_sync[1];
 
-    always_ff @(posedge gclk or negedge reset_n)
+    always_ff @(posedge CLK or negedge reset_n)
         if (!reset_n) pd_sync <= 2'b11;
         else          pd_sync <= {pd_sync[0], PD};
     assign pd_req = pd_sync[1];
+
+    // handshake with the always-on domain
+    // pd_ack tells the power-down latch that the safe state is applied, and ready holds the isolation
+    // until the power-on reset has left the logic in that state
+    assign pd_ack = safe & pd_req;
+    assign ready  = reset_n;
 
     // slot decode
     // 0000 0001 0011 0111 1111 1110 1100 1000 are slots 0 to 7; the safe state holds 1111, slot 4
@@ -98,7 +71,7 @@ module sorvane_ctrl (
     assign holding    = leave_safe || (!safe && !run && !wake_done);
     assign capture    = run && slot[7] && TRIP;
 
-    always_ff @(posedge gclk or negedge reset_n)
+    always_ff @(posedge CLK or negedge reset_n)
         if (!reset_n) begin
             safe        <= 1'b1;
             run         <= 1'b0;
@@ -144,7 +117,7 @@ module sorvane_ctrl (
     assign cmp_clk =  johnson[3] & ~johnson[2];
     assign bias_pd = safe;
 
-    always_ff @(posedge gclk or negedge reset_n)
+    always_ff @(posedge CLK or negedge reset_n)
         if (!reset_n) begin
             int_rst <= 1'b1;
             hx      <= 1'b0;
@@ -159,7 +132,7 @@ module sorvane_ctrl (
 
     // advanced phase
     // ck2a_cut rises on the falling CLK edge inside slot 6, opening M5 half a slot before the other ck2 switches
-    always_ff @(negedge gclk or negedge reset_n)
+    always_ff @(negedge CLK or negedge reset_n)
         if (!reset_n) ck2a_cut <= 1'b0;
         else          ck2a_cut <= !safe && slot[6];
 
