@@ -20,6 +20,21 @@ vreta reta 0 0
 vretb retb 0 0
 vretc retc 0 0
 
+* design current at this process, supply and temperature, from the beta-multiplier equation
+* VSG(I, one unit) = I R + VSG(I, four units) solved on replicas of m3, m4 and the resistor; the
+* swept sink and its two copies are bench elements that carry the same current I through each replica
+vdes vdes 0 {vdd}
+xdes1 d1 d1 vdes vdes sg13_hv_pmos w=7.5u l=2u ng=1
+xdes4a d4 d4 vdes vdes sg13_hv_pmos w=7.5u l=2u ng=1
+xdes4b d4 d4 vdes vdes sg13_hv_pmos w=7.5u l=2u ng=1
+xdes4c d4 d4 vdes vdes sg13_hv_pmos w=7.5u l=2u ng=1
+xdes4d d4 d4 vdes vdes sg13_hv_pmos w=7.5u l=2u ng=1
+xdesr vdes rr 0 rppd w=1u l=49u b=3
+ides d1 sink 0
+vsense sink 0 0
+fdes4 d4 0 vsense 1
+fdesr rr 0 vsense 1
+
 * trapezoidal integration rings on the supply current of the psp models
 .options method=gear reltol=1e-4
 
@@ -29,6 +44,9 @@ set wr_vecnames
 save v(vdda) v(pd) v(xdut.start) i(vreta) i(vretb) i(vretc) i(vvdda)
 tran 10n 28u 0 20n
 wrdata bias_start.txt v(vdda) v(pd) v(xdut.start) i(vreta) i(vretb) i(vretc) i(vvdda)
+save v(vdes) v(d1) v(d4) v(rr)
+dc ides 0.1u 12u 0.01u
+wrdata bias_design.txt v(vdes) v(d1) v(d4) v(rr)
 .endc
 
 .end

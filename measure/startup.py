@@ -6,18 +6,18 @@ import sys
 
 import numpy as np
 
-from measure.edges import first_crossing, window_mean
+from measure.edges import crossings, first_crossing, window_mean
 from measure.wave import MeasureError, figure, load
 
 WAVE_FILE = "bias_start.txt"
+DESIGN_FILE = "bias_design.txt"
 OUTPUTS = ["i(vreta)", "i(vretb)", "i(vretc)"]
 SUPPLY = "i(vvdda)"
 STARTUP_NODE = "v(xdut.start)"
 VECTORS = ["v(vdda)", "v(pd)", STARTUP_NODE, SUPPLY] + OUTPUTS
 
-# output current in uA that the beta-multiplier equation gives at each corner,
-# as printed by sizing/bias.py from the gm/ID tables and the kit's rppd
-DESIGN_UA = {"tt": 10.07, "slow": 6.98, "fast": 15.68}
+DESIGN_VECTORS = ["i-sweep", "v(vdes)", "v(d1)", "v(d4)", "v(rr)"]
+OUTPUT_UNITS = 4
 
 BAND = 0.05
 DESIGN_TOLERANCE = 0.25
@@ -93,10 +93,25 @@ def judge(start, waves, design_ua):
     start.time = slowest
 
 
-def measure(folder, corner):
-    if corner not in DESIGN_UA:
-        raise MeasureError(f"no design current for corner {corner!r}")
-    design_ua = DESIGN_UA[corner]
+def design_current(folder):
+    """Output current in uA that the beta-multiplier equation gives on the bench's replicas.
+
+    The replicas carry the swept core current I: VSG of one unit less VSG of four units
+    falls below the resistor's drop at the design point.
+    """
+    sweep = load(pathlib.Path(folder) / DESIGN_FILE, DESIGN_VECTORS)
+    current = sweep["i-sweep"]
+    supply = sweep["v(vdes)"]
+    excess = (supply - sweep["v(d1)"]) - (supply - sweep["v(d4)"]) - (supply - sweep["v(rr)"])
+    roots = crossings(current, excess, 0.0, "fall")
+    if roots.size != 1:
+        raise MeasureError(f"the design equation has {roots.size} solutions over "
+                           f"{current[0] * 1e6:g} to {current[-1] * 1e6:g} uA, not one")
+    return OUTPUT_UNITS * float(roots[0]) * 1e6
+
+
+def measure(folder):
+    design_ua = design_current(folder)
     waves = load(pathlib.Path(folder) / WAVE_FILE, VECTORS)
     time = waves["time"]
     vdda = waves["v(vdda)"]
@@ -141,18 +156,18 @@ def measure(folder, corner):
         "iout_ua": float(np.mean(release.settled_ua)) if release.settled_ua else float("nan"),
         "idd_ua": supply_ua,
         "ipd_na": power_down_ua * 1e3,
+        "design_ua": design_ua,
     }
 
 
 def main():
     try:
         folder = os.environ.get("SIGNOFF_DIR")
-        corner = os.environ.get("SIGNOFF_CORNER")
-        if not folder or not corner:
-            raise MeasureError("SIGNOFF_DIR and SIGNOFF_CORNER must be set")
-        figures = measure(folder, corner)
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR must be set")
+        figures = measure(folder)
         figure("start_us", figures["start_us"])
-        for name in ("ramp_us", "release_us", "iout_ua", "idd_ua", "ipd_na"):
+        for name in ("ramp_us", "release_us", "iout_ua", "design_ua", "idd_ua", "ipd_na"):
             if np.isfinite(figures[name]):
                 figure(name, figures[name])
     except MeasureError as error:

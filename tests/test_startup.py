@@ -10,9 +10,10 @@ CASES = pathlib.Path(__file__).parent / "cases"
 RECORD_US = 28.0
 
 
-def run(tmp_path, case, corner="tt"):
+def run(tmp_path, case, design="10ua"):
     shutil.copy(CASES / f"startup_{case}.txt", tmp_path / startup.WAVE_FILE)
-    return startup.measure(tmp_path, corner)
+    shutil.copy(CASES / f"startup_design_{design}.txt", tmp_path / startup.DESIGN_FILE)
+    return startup.measure(tmp_path)
 
 
 def test_ramp_slower_than_release(tmp_path):
@@ -56,20 +57,31 @@ def test_never(tmp_path, case, capsys):
     assert "never after the" in capsys.readouterr().out
 
 
-def test_design_depends_on_corner(tmp_path):
-    # 10 uA lies 43% over the slow design and 36% under the fast one
-    assert run(tmp_path, "ramp_slow", "slow")["start_us"] == pytest.approx(RECORD_US)
-    assert run(tmp_path, "ramp_slow", "fast")["start_us"] == pytest.approx(RECORD_US)
+def test_design_from_replicas(tmp_path):
+    assert run(tmp_path, "ramp_slow")["design_ua"] == pytest.approx(10.0, rel=2e-3)
+    assert run(tmp_path, "ramp_slow", "15ua")["design_ua"] == pytest.approx(15.6, rel=2e-3)
+
+
+def test_design_follows_the_simulated_corner(tmp_path):
+    # 10 uA lies 43% over a 7 uA design and 36% under a 15.6 uA one
+    assert run(tmp_path, "ramp_slow", "7ua")["start_us"] == pytest.approx(RECORD_US)
+    assert run(tmp_path, "ramp_slow", "15ua")["start_us"] == pytest.approx(RECORD_US)
+
+
+def test_design_outside_the_sweep(tmp_path):
+    with pytest.raises(MeasureError, match="0 solutions"):
+        run(tmp_path, "ramp_slow", "out_of_sweep")
+
+
+def test_missing_design_sweep(tmp_path):
+    shutil.copy(CASES / "startup_ramp_slow.txt", tmp_path / startup.WAVE_FILE)
+    with pytest.raises(MeasureError, match="no such waveform file"):
+        startup.measure(tmp_path)
 
 
 def test_current_left_in_power_down(tmp_path):
     with pytest.raises(MeasureError, match="in power-down"):
         run(tmp_path, "leaks_in_power_down")
-
-
-def test_unknown_corner(tmp_path):
-    with pytest.raises(MeasureError, match="no design current"):
-        run(tmp_path, "ramp_slow", "nocorner")
 
 
 def test_missing_vector(tmp_path):
@@ -84,19 +96,18 @@ def test_garbled(tmp_path):
 
 def test_missing_file(tmp_path):
     with pytest.raises(MeasureError, match="no such waveform file"):
-        startup.measure(tmp_path, "tt")
+        startup.measure(tmp_path)
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     shutil.copy(CASES / "startup_release_slow.txt", tmp_path / startup.WAVE_FILE)
+    shutil.copy(CASES / "startup_design_10ua.txt", tmp_path / startup.DESIGN_FILE)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     assert startup.main() == 0
     assert "start_us = 2.25" in capsys.readouterr().out
 
 
 def test_main_fails_without_record(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     assert startup.main() == 1
     assert "no such waveform file" in capsys.readouterr().err

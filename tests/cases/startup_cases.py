@@ -61,7 +61,26 @@ def record(name, ramp=RISE_OVERSHOOT, release=RISE_FAST, slow_output=None, scale
     (FOLDER / f"startup_{name}.txt").write_text("\n".join(lines) + "\n")
 
 
+def design(name, core_ua, resistor=50e3, points=None):
+    """Replica sweep of a square-law pmos, VSG = 0.7 V + sqrt(I / (k W)), whose equation
+    VSG(I, one unit) - VSG(I, four units) = I R solves to core_ua."""
+    k = 1 / (4 * resistor**2 * core_ua * 1e-6)
+    current = np.arange(0.1e-6, 12e-6, 0.1e-6) if points is None else points
+    supply = np.full_like(current, VDDA)
+    unit = 0.7 + np.sqrt(current / k)
+    four = 0.7 + np.sqrt(current / (4 * k))
+    columns = [current, supply, supply - unit, supply - four, supply - current * resistor]
+    lines = ["i-sweep v(vdes) v(d1) v(d4) v(rr)"]
+    lines += [" ".join(f"{column[row]:.9e}" for column in columns) for row in range(current.size)]
+    (FOLDER / f"startup_design_{name}.txt").write_text("\n".join(lines) + "\n")
+
+
 def main():
+    design("10ua", 2.5)
+    design("7ua", 1.75)
+    design("15ua", 3.9)
+    design("out_of_sweep", 2.5, points=np.arange(3e-6, 12e-6, 0.1e-6))
+
     record("ramp_slow")
     record("release_slow", ramp=RISE_FAST, release=RISE_LATE)
     record("one_output_slow", slow_output=("i(vretc)", RISE_SLOW_TAIL))
