@@ -55,12 +55,11 @@ cwx x 0 0.2p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(inp) v(inn) i(vvdda) @n.xdut.xmout.nsg13_hv_pmos[gm]
+save v(out) v(inp) v(inn) i(vvdda)
 
 op
 let idd_ua = -i(vvdda) * 1e6
-let gm2_ms = @n.xdut.xmout.nsg13_hv_pmos[gm] * 1e3
-print idd_ua gm2_ms
+print idd_ua
 
 ac dec 40 1 1g
 let a = v(out) / (v(inp) - v(inn))

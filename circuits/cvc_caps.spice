@@ -9,6 +9,7 @@
 *   d F F F F F d
 *   d d d d d d d
 * C_R and the two inner dummies share the centre, so C_F's centroid lands there as well
+* drawn by layout/cvc_caps.py; its wiring loads come from the extracted layout
 .subckt cvc_caps X CR_FAR CF_FAR VSS
 
 * C_R, diagonal through the centre
@@ -67,9 +68,4 @@ XCD23 VSS VSS cap_cmim w=25.77u l=25.77u
 XCD24 VSS VSS cap_cmim w=25.77u l=25.77u
 XCD25 VSS VSS cap_cmim w=25.77u l=25.77u
 XCD26 VSS VSS cap_cmim w=25.77u l=25.77u
-
-* estimated wire loads, bottom plates to substrate about 6 fF a unit
-CWCR CR_FAR VSS 20f
-CWCF CF_FAR VSS 120f
-CWX X VSS 40f
 .ends cvc_caps

@@ -1,5 +1,6 @@
 * cvc switch network: sensor drive plate, far plates of C_R and C_F, reset switch M5 and its dummy
 * gate widths from build/sizing/switch_ron.csv (python3 sizing/switches.py); n at l=0.45u, p at l=0.4u
+* drawn by layout/cvc_switch.py; its wiring loads come from the extracted layout
 .subckt cvc_switch VDDA VSS VR1 VR2 CX_DRV X OUT CR_FAR CF_FAR CK1 CK1_B CK2 CK2_B CK2A CK2A_B
 
 * sensor drive plate to vr2 in ck2
@@ -37,9 +38,4 @@ XMCFOP CF_FAR CK1_B OUT VDDA sg13_hv_pmos w=80u l=0.4u ng=16
 * Mc5 is half of M5 with drain and source on X, so it takes up the half of M5's channel charge that goes to X
 XM5 OUT CK2A X VSS sg13_hv_nmos w=56u l=0.45u ng=8
 XMC5 X CK2A_B X VSS sg13_hv_nmos w=28u l=0.45u ng=4
-
-* estimated wire loads
-CWX X VSS 30f
-CWOUT OUT VSS 50f
-CWDRV CX_DRV VSS 40f
 .ends cvc_switch

@@ -1,15 +1,17 @@
 * two-stage miller op-amp, nmos input, switched second miller capacitor for the reset phase
-* sizes from build/sizing/gmid_{tt,slow,fast}.csv (python3 sizing/opamp.py)
+* sizes from build/sizing/gmid_{tt,slow,fast}.csv (python3 sizing/opamp.py), with the tail and the pair a sixth larger
+* so that the unity-gain frequency keeps 20 MHz with the slow process at 125 C
+* drawn by layout/opamp.py; its wiring loads come from the extracted layout
 .subckt opamp VDDA VSS INP INN OUT IB RST RST_B PD PD_B
 
 * bias mirror, 4 um fingers throughout so the ratios hold
 xmbias IB IB VSS VSS sg13_hv_nmos w=8u l=2u ng=2 ; gm/id 8 at l=2u, takes the 10 uA bias
-xmtail tail IB VSS VSS sg13_hv_nmos w=48u l=2u ng=12 ; 6 units, 60 uA tail
+xmtail tail IB VSS VSS sg13_hv_nmos w=56u l=2u ng=14 ; 7 units, 70 uA tail, 21 MHz at ss and 125 C
 xmsink OUT IB VSS VSS sg13_hv_nmos w=368u l=2u ng=92 ; 46 units, 460 uA second stage
 
 * input pair
-xminp stage1 INP tail VSS sg13_hv_nmos w=240u l=2u ng=24 ; gm/id 17 at 30 uA, 480 um2 for 0.45 mV pair vt sigma
-xminn mirror INN tail VSS sg13_hv_nmos w=240u l=2u ng=24
+xminp stage1 INP tail VSS sg13_hv_nmos w=280u l=2u ng=28 ; gm/id 17 at 35 uA, 560 um2 for 0.42 mV pair vt sigma
+xminn mirror INN tail VSS sg13_hv_nmos w=280u l=2u ng=28
 
 * mirror load
 xmdiode mirror mirror VDDA VDDA sg13_hv_pmos w=320u l=0.6u ng=32 ; gm/id 19, l=0.6u to keep the length mismatch down
@@ -33,10 +35,4 @@ xmcc2dummy comp RST comp VDDA sg13_hv_pmos w=10u l=0.4u ng=1 ; half size, takes 
 xmpdbias IB PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xmpdmirror mirror PD_B VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1
 xmpdstage1 stage1 PD_B VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1
-
-* estimated wire loads
-cwstage1 stage1 VSS 20f
-cwmirror mirror VSS 10f
-cwtail tail VSS 10f
-cwout OUT VSS 60f
 .ends opamp
