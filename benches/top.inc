@@ -4,24 +4,30 @@
 .include benches/sensor.inc
 
 * supplies from zero, VDDD first
-VDDA vdda 0 pwl(0 0 50n 0 150n {vdd})
+* VDDA rises over 200 ns; with 100 ns the co-simulated converter_12p stopped with a too-small time
+* step 16 ns into the ramp with the fast MOS and the slow passives
+VDDA vdda 0 pwl(0 0 50n 0 250n {vdd})
 VDDD vddd 0 pwl(0 0 50n {vddd})
 
 * references through 50 ohm, rising with VDDA
-VR1S vr1s 0 pwl(0 0 50n 0 150n 1.6)
+VR1S vr1s 0 pwl(0 0 50n 0 250n 1.6)
 RVR1 vr1s vr1 {rref}
-VR2S vr2s 0 pwl(0 0 50n 0 150n 2.1)
+VR2S vr2s 0 pwl(0 0 50n 0 250n 2.1)
 RVR2 vr2s vr2 {rref}
-VCRS vcrs 0 pwl(0 0 50n 0 150n 2.1)
+VCRS vcrs 0 pwl(0 0 50n 0 250n 2.1)
 RVCR vcrs vcr {rref}
 
-* clock, reset and power-down through 100 ohm with 2 ns edges
+* clock, reset and power-down with 2 ns edges, each driven into its pin by a kit cell as the chip's
+* logic drives it, in place of 100 ohm from an ideal source (failure note 'Time-step stops at the
+* logic's inputs at slow'); the drivers have their own supply, ramped with VDDD, so that the macro's
+* VDDD current holds none of theirs
+VDRV vdrv 0 pwl(0 0 50n {vddd})
 VCLK clks 0 pulse(0 {vddd} 220n 2n 2n 29.25n 62.5n)
-RCLK clks clk 100
+XDRVCLK clk clks vdrv 0 sg13g2_buf_1
 VRST rsts 0 pwl(0 0 200n 0 202n {vddd})
-RRST rsts rst_n 100
+XDRVRST rst_n rsts vdrv 0 sg13g2_buf_1
 VPD pds 0 pwl(0 0 50n {vddd} {pd_release} {vddd} {pd_release+2e-9} 0 {pd_return} 0 {pd_return+2e-9} {vddd})
-RPD pds pd 100
+XDRVPD pd pds vdrv 0 sg13g2_buf_1
 
 * sensor and its parasitic at the sense plate; kcx carries its value in pF to the measurement
 XSNS cx_drv cx_sns sensor gap_um={gap_um}

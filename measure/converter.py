@@ -1,7 +1,8 @@
 """Step count, wake time and supply current of a whole-converter run.
 
 Reads the converter bench's record (converter.txt in $SIGNOFF_DIR, or a path given on the
-command line) and prints n_error, wake_us and idd_ma with the figures behind them.
+command line) and prints n_error, wake_us and idd_ma with the figures behind them. n_error is
+the worse of the first two ramps after wake; a third ramp, where the run has one, is printed as n3.
 """
 
 import argparse
@@ -12,7 +13,7 @@ import sys
 import numpy as np
 
 from measure.capacitor import ramp_capacitance
-from measure.edges import crossings
+from measure.edges import clock_slot, crossings
 from measure.wave import MeasureError, figure, load
 
 # capacitor-ratio theory, in units of the arrays (circuits/cvc_caps.spice, circuits/int_caps.spice)
@@ -22,6 +23,7 @@ C1_UNITS = 10
 C2_UNITS = 16
 SLOTS = 8
 RESET_SLOTS = 3
+JUDGED_RAMPS = 2
 
 VECTORS = ["time", "v(clk)", "v(pd)", "v(fout)", "v(xdut.d_int_rst)", "i(vdda)", "i(vddd)",
            "v(unit_top)", "i(vunit)", "v(kcx)", "v(vr1s)", "v(vr2s)", "v(vcrs)"]
@@ -46,21 +48,20 @@ def measure(waves, vddd):
     time = waves["time"]
     half = vddd / 2
 
-    clock = crossings(time, waves["v(clk)"], half, "rise")
-    if clock.size < 16:
-        raise MeasureError(f"only {clock.size} CLK edges in the record")
-    slot = float(np.median(np.diff(clock)))
+    slot = clock_slot(time, waves["v(clk)"], half)
     cycle = SLOTS * slot
 
+    # the chip starts in power-down, so PD is high from the supply ramp until its one release
     release = crossings(time, waves["v(pd)"], half, "fall")
     if release.size != 1:
         raise MeasureError(f"expected one PD release, found {release.size}")
     release = float(release[0])
 
     edges = crossings(time, waves["v(fout)"], half, "both")
-    edges = edges[edges > release]
-    if edges.size < 3:
-        raise MeasureError(f"only {edges.size} FOUT edges after PD release; three ramps need three")
+    if np.any(edges <= release):
+        raise MeasureError(f"FOUT toggles at {edges[0]:.4g} s, before PD release")
+    if edges.size < JUDGED_RAMPS:
+        raise MeasureError(f"only {edges.size} FOUT edges after PD release; the two judged ramps need two")
     resets = crossings(time, waves["v(xdut.d_int_rst)"], half, "fall")
 
     counts = []
@@ -86,17 +87,14 @@ def measure(waves, vddd):
         raise MeasureError("too few samples between the first and second trips")
     idd = np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
 
-    return {
-        "n_error": worse([count - ratio for count in counts[:2]]),
+    figures = {
+        "n_error": worse([count - ratio for count in counts[:JUDGED_RAMPS]]),
         "wake_us": (edges[0] - release) * 1e6,
         "idd_ma": idd * 1e3,
-        "n1": counts[0],
-        "n2": counts[1],
-        "n3": counts[2],
-        "n_ratio": ratio,
-        "unit_pf": unit * 1e12,
-        "f_khz": 1e-3 / (2 * counts[1] * cycle),
     }
+    figures |= {f"n{number}": count for number, count in enumerate(counts, start=1)}
+    figures |= {"n_ratio": ratio, "unit_pf": unit * 1e12, "f_khz": 1e-3 / (2 * counts[1] * cycle)}
+    return figures
 
 
 def main(argv=None):

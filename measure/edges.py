@@ -49,3 +49,11 @@ def window_mean(time, value, start, stop):
     t = np.concatenate(([start], time[inner], [stop]))
     v = np.concatenate(([np.interp(start, time, value)], value[inner], [np.interp(stop, time, value)]))
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def clock_slot(time, clock, level, least=16):
+    """Period of the CLK record, the median spacing of its rising edges; fails on fewer than `least` edges."""
+    rises = crossings(time, clock, level, "rise")
+    if rises.size < least:
+        raise MeasureError(f"only {rises.size} CLK edges in the record")
+    return float(np.median(np.diff(rises)))

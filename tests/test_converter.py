@@ -42,8 +42,8 @@ def test_unit_capacitor_sets_the_ratio():
 
 def test_wake_runs_from_pd_release_to_the_first_edge():
     figures = measure("converter_12p.txt")
-    first_edge = 4.0e-6 - 3 * 62.5e-9 + 4 * 500e-9 + 4e-9
-    assert figures["wake_us"] == pytest.approx((first_edge - 0.301e-6) * 1e6, abs=1e-3)
+    first_edge = 4.2e-6 - 3 * 62.5e-9 + 4 * 500e-9 + 4e-9
+    assert figures["wake_us"] == pytest.approx((first_edge - 0.501e-6) * 1e6, abs=1e-3)
 
 
 def test_supply_current_between_first_and_second_trip_only():
@@ -51,9 +51,26 @@ def test_supply_current_between_first_and_second_trip_only():
     assert measure("converter_24p.txt")["idd_ma"] == pytest.approx(1.5, rel=2e-3)
 
 
-def test_two_trips_are_not_enough():
-    with pytest.raises(MeasureError, match="three ramps"):
-        measure("converter_two_trips.txt")
+def test_two_ramps_are_judged_without_a_third():
+    figures = measure("converter_two_trips.txt")
+    assert (figures["n1"], figures["n2"]) == (4, 3)
+    assert "n3" not in figures
+    assert figures["n_error"] == pytest.approx(3 - 1.6 * 20 / 9, abs=1e-3)
+
+
+def test_one_ramp_is_not_enough():
+    with pytest.raises(MeasureError, match="two judged ramps"):
+        measure("converter_one_trip.txt")
+
+
+def test_run_without_pd_release_fails():
+    with pytest.raises(MeasureError, match="one PD release, found 0"):
+        measure("converter_no_release.txt")
+
+
+def test_fout_toggling_in_power_down_fails():
+    with pytest.raises(MeasureError, match="before PD release"):
+        measure("converter_early_fout.txt")
 
 
 def test_garbled_record_fails():

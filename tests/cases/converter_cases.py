@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the synthetic records that tests/test_converter.py, tests/test_cvc.py and tests/test_powerdown.py read.
+"""Writes the synthetic records that tests/test_converter.py and tests/test_cvc.py read.
 
 Every waveform is piecewise linear. The record holds its corners and a sample every 10 ns in its first microsecond, so the files stay
 small and linear interpolation between samples is exact.
@@ -7,29 +7,14 @@ small and linear interpolation between samples is exact.
 
 import pathlib
 
-import numpy as np
+import pwl
+from pwl import Wave
 
 HERE = pathlib.Path(__file__).resolve().parent
 VDDD = 1.2
 SLOT = 62.5e-9
 CYCLE = 8 * SLOT
-EDGE = 2e-9
-
-
-class Wave:
-    """A piecewise-linear waveform given by its corners."""
-
-    def __init__(self, start=0.0):
-        self.times = [0.0]
-        self.values = [start]
-
-    def step(self, at, value, width=EDGE):
-        self.times += [at, at + width]
-        self.values += [self.values[-1], value]
-        return self
-
-    def at(self, grid):
-        return np.interp(grid, self.times, self.values)
+EDGE = pwl.EDGE
 
 
 def clock(stop):
@@ -42,19 +27,22 @@ def clock(stop):
 
 
 def write(name, stop, waves):
-    corners = (t for wave in waves.values() for t in wave.times if t <= stop)
-    grid = sorted({0.0, stop, *corners, *np.arange(0.0, min(stop, 1e-6), 10e-9)})
-    grid = np.array(grid)
-    columns = {"time": grid, **{key: wave.at(grid) for key, wave in waves.items()}}
-    header = " ".join(f"{key:<18s}" for key in columns)
-    rows = [" ".join(f"{value: .9e}" for value in row) for row in zip(*columns.values())]
-    (HERE / name).write_text("\n".join([header, *rows]) + "\n")
+    pwl.write(HERE / name, stop, waves, 10e-9, until=1e-6, key_width=18)
 
 
-def converter(name, counts, cx_pf=12.0, unit_pf=1.0, idd_ma=1.3, wake_ma=3.0, release=0.3e-6, wake_reset=4.0e-6):
-    """FOUT toggling after ramps of the given cycle counts, the first ramp starting in the wake reset cycle."""
+def converter(name, counts, cx_pf=12.0, unit_pf=1.0, idd_ma=1.3, wake_ma=3.0, release=0.5e-6, wake_reset=4.2e-6,
+              early_fout=None):
+    """FOUT toggling after ramps of the given cycle counts, the first ramp starting in the wake reset cycle.
+
+    PD rises with VDDD over the first 50 ns, as the chip starts in power-down, and falls once at release
+    (never, where release is None).
+    """
     fout, reset, vdda, vddd = Wave(), Wave(VDDD), Wave(-wake_ma * 1e-3), Wave(-0.05e-3)
-    pd = Wave(VDDD).step(release, 0.0)
+    pd = Wave().step(0.0, VDDD, 50e-9)
+    if release is not None:
+        pd.step(release, 0.0)
+    if early_fout is not None:
+        fout.step(early_fout, VDDD).step(early_fout + 20e-9, 0.0)
     reset.step(wake_reset + 2e-9, 0.0)
     start = wake_reset - 3 * SLOT
     level = 0.0
@@ -67,7 +55,8 @@ def converter(name, counts, cx_pf=12.0, unit_pf=1.0, idd_ma=1.3, wake_ma=3.0, re
         edges.append(edge + 3e-9)
         start = edge
     vdda.step(edges[0], -(idd_ma - 0.05) * 1e-3, 0.5e-9)
-    vdda.step(edges[1], -4e-3, 0.5e-9)
+    if len(edges) > 1:
+        vdda.step(edges[1], -4e-3, 0.5e-9)
     unit = Wave().step(200e-9, 1.0, 100e-9)
     charge = Wave().step(199.95e-9, -unit_pf * 1e-12 / 100e-9, 0.1e-9).step(299.95e-9, 0.0, 0.1e-9)
     stop = edges[-1] + CYCLE
@@ -108,20 +97,16 @@ def cvc_slope(name, slope_mv_per_pf, unit_pf=1.0, step=0.5, cycles=4, swap=False
     })
 
 
-def powerdown(name, asleep_ua, analog_share=0.25, request=1.0e-6, stop=4.5e-6, awake_ma=1.4):
-    pd = Wave().step(0.3e-6, 0.0).step(request, VDDD)
-    vdda = Wave(-awake_ma * 1e-3).step(request + 0.3e-6, -analog_share * asleep_ua * 1e-6, 0.5e-6)
-    vddd = Wave(-0.05e-3).step(request + 0.3e-6, -(1 - analog_share) * asleep_ua * 1e-6, 0.5e-6)
-    write(name, stop, {"v(pd)": pd, "i(vdda)": vdda, "i(vddd)": vddd})
-
-
 def main():
     converter("converter_12p.txt", [4, 4, 4])
     converter("converter_worst_second.txt", [4, 3, 4])
     converter("converter_worst_first.txt", [3, 4, 4])
     converter("converter_corner_unit.txt", [4, 4, 4], unit_pf=1.1)
     converter("converter_24p.txt", [2, 2, 2], cx_pf=24.0, idd_ma=1.5)
-    converter("converter_two_trips.txt", [4, 4])
+    converter("converter_two_trips.txt", [4, 3])
+    converter("converter_one_trip.txt", [4])
+    converter("converter_no_release.txt", [4, 4, 4], release=None)
+    converter("converter_early_fout.txt", [4, 4, 4], early_fout=0.3e-6)
     write_garbled("converter_garbled.txt")
     cvc_offset("cvc_offset_positive.txt", 2.5)
     cvc_offset("cvc_offset_negative.txt", -4.0)
@@ -129,8 +114,6 @@ def main():
     cvc_slope("cvc_slope_low.txt", 24.0, unit_pf=1.0)
     cvc_slope("cvc_slope_corner_unit.txt", 25.0 / 1.1, unit_pf=1.1)
     cvc_slope("cvc_slope_swapped.txt", 25.0, swap=True)
-    powerdown("powerdown_leak.txt", 0.6)
-    powerdown("powerdown_early_window.txt", 0.6, request=3.0e-6)
 
 
 def write_garbled(name):

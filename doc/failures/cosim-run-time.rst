@@ -1,0 +1,39 @@
+Run time of the co-simulated converter benches
+==============================================
+
+Failure
+-------
+
+On the extracted CVC core, the step-count benches ran past their 3 CPU
+minutes. converter_12p at tt took 241 CPU s over its 10.5 us (a first run
+whose folder was later reused), and converter_24p took 172 and 189 CPU s at
+tt and slow over 7.5 us (runs converter_24p-tt-gear-three-ramps and
+converter_24p-slow-gear-three-ramps). Both decks ran three ramps after wake.
+
+Cause
+-----
+
+The cost is close to 22 CPU s a simulated microsecond at every point of the
+run, wake wait included, and does not come from the extraction. The first
+3 us of converter_12p at tt took 64 CPU s on the extracted core and 67 on the
+schematics, with 16718 and 16681 Newton iterations. Device evaluation of the
+405 PSP transistors is 85% of it, about 3 ms an iteration. Half of the time
+points fall in the 3.5 ns after each rising CLK edge, where the boundary
+cells, the power control, the level shifters and the switches turn over in
+20 to 50 ps steps.
+
+Solver settings gave little. KLU saved 3% (matrix time only) and itl4 = 30
+changed nothing, because the rejected points fail on truncation error, not
+on Newton. Trapezoidal integration with xmu = 0.4 needed 39% fewer
+iterations and ran converter_24p at slow in 118 CPU s, but stopped
+converter_12p at tt at 6.75 us with a time step too small on VR1
+(converter_12p-tt-trap).
+
+Fix
+---
+
+The benches stop at the second FOUT edge, which ends the second judged ramp,
+and the third ramp is no longer recorded. The .tran end stays as the bound
+for a ramp that needs more steps, so a legal N = 5 at slow 12 pF still gives
+two edges. Integration stays Gear. converter_12p at tt then took 161 CPU s
+with the same figures (converter_12p-tt-stop).
