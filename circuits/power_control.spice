@@ -1,40 +1,53 @@
 * sorvane power control: always-on part on VDDD and the header of the switched logic rail VDDS
-* the switched logic drives only gate inputs here, and every gate that it drives has a second input
-* from the always-on side that cuts its stack while VDDS is down, so a floating core output draws no current
+* every gate that a switched output drives has a second input from the always-on side that cuts its
+* stack while VDDS is down, so a floating core output draws no current
 .subckt power_control VDDD VSS VDDS CLK RST_N PD
 + CORE_CLK CORE_RST_N CORE_PD PD_ACK READY
 + C_CK1 C_CK2 C_CK2A C_INT_RST C_HX C_CMP_CLK C_BIAS_PD C_FOUT
 + CK1 CK2 CK2A INT_RST HX CMP_CLK BIAS_PD FOUT
 
-* input buffers
-XBUFPD pd_a PD VDDD VSS sg13g2_buf_1
-XBUFRST rst_a RST_N VDDD VSS sg13g2_buf_1
+* input receivers
+* estimated routing from the macro pins to their receivers, until the layout's extraction replaces it
+* (failure note 'Time-step stops at the logic's inputs at slow')
+CWCLK CLK VSS 50f
+CWRST RST_N VSS 50f
+CWPD PD VSS 50f
+XBUFPD CORE_PD PD VDDD VSS sg13g2_buf_1
+XINVRST rst_b RST_N VDDD VSS sg13g2_inv_1
 
 * power-down latch
 * set by the acknowledgement while PD is high, cleared by PD low as a level
-XLATCH sleep_b PD_ACK sleep pd_a VDDD VSS sg13g2_o21ai_1
+XLATCH sleep_b PD_ACK sleep CORE_PD VDDD VSS sg13g2_o21ai_1
 XLATCHINV sleep sleep_b VDDD VSS sg13g2_inv_1
 
 * header
-* sleep reaches the header gate through a buffer, so the isolation below closes first
-XHDRDRV hdr_g sleep VDDD VSS sg13g2_buf_8
-XMHDR1 VDDS hdr_g VDDD VDDD sg13_hv_pmos w=250u l=0.45u ng=50 ; four of 250 um, 1000 um in all
-XMHDR2 VDDS hdr_g VDDD VDDD sg13_hv_pmos w=250u l=0.45u ng=50
-XMHDR3 VDDS hdr_g VDDD VDDD sg13_hv_pmos w=250u l=0.45u ng=50
-XMHDR4 VDDS hdr_g VDDD VDDD sg13_hv_pmos w=250u l=0.45u ng=50
+* an inv_1 turns the header on over about 20 ns, which limits the rush into VDDS; the isolation
+* below closes from sleep_b directly and is in place long before the header turns off
+XHDRDRV hdr_g sleep_b VDDD VSS sg13g2_inv_1 ; 5 nA at ff and 125 C, where a buf_8 leaks 91 nA
+XMHDR1 VDDS hdr_g VDDD VDDD sg13_hv_pmos w=250u l=0.6u ng=50 ; 1000 um in four, 48 nA off at ff and 125 C
+XMHDR2 VDDS hdr_g VDDD VDDD sg13_hv_pmos w=250u l=0.6u ng=50 ; l=0.45u would leak 82 nA
+XMHDR3 VDDS hdr_g VDDD VDDD sg13_hv_pmos w=250u l=0.6u ng=50
+XMHDR4 VDDS hdr_g VDDD VDDD sg13_hv_pmos w=250u l=0.6u ng=50
+
+* rail clamp
+* the clamp holds VDDS at ground while the header is off; left floating, the rail fell by only 40 mV/us
+* at ss and 125 C, and the header's leakage grew with it (failure note 'Slow decay of the switched rail')
+XMCLAMP VDDS hdr_g VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; 5 uA at 50 mV and ss, 0.1 nA off at ff and 125 C
 
 * power-on reset
-* held from sleep until the rail has been sensed high for two delay cells
+* VDDS is sensed high, then an RC of the kit's rppd and cap_cmim holds the reset while the rail
+* finishes its ramp; lv delay cells would leak 39 nA each in power-down
 XPORSENSE por_b VDDS sleep_b VDDD VSS sg13g2_nand2_1
-XPORDLY1 por_d1 por_b VDDD VSS sg13g2_dlygate4sd3_1
-XPORDLY2 por_d2 por_d1 VDDD VSS sg13g2_dlygate4sd3_1
-XPOR CORE_RST_N por_d2 rst_a VDDD VSS sg13g2_nor2b_1
-XCLKGATE CORE_CLK CLK sleep_b VDDD VSS sg13g2_and2_2
-XCOREPD CORE_PD pd_a VDDD VSS sg13g2_buf_1
+XRPOR por_b por_d VSS rppd w=1u l=51u b=2 ; three legs of 13 kohm
+XCPOR por_d VSS cap_cmim w=18u l=18u ; 0.5 pF, 20 ns with the resistor
+XPOR CORE_RST_N por_d rst_b VDDD VSS sg13g2_nor2_1
+
+* clock gate
+XCLKGATE CORE_CLK CLK sleep_b VDDD VSS sg13g2_and2_1
 
 * isolation enable, released once the logic reports its reset done
-XISOB iso_b READY CORE_RST_N sleep_b VDDD VSS sg13g2_and3_1
-XISO iso iso_b VDDD VSS sg13g2_inv_2
+XISO iso READY CORE_RST_N sleep_b VDDD VSS sg13g2_nand3_1
+XISOB iso_b iso VDDD VSS sg13g2_inv_1
 
 * isolation gates, OR where the safe level is high and AND where it is low
 XISOCK1 CK1 C_CK1 iso_b VDDD VSS sg13g2_and2_1
@@ -44,9 +57,8 @@ XISORST INT_RST C_INT_RST iso VDDD VSS sg13g2_or2_1
 XISOHX HX C_HX iso_b VDDD VSS sg13g2_and2_1
 XISOCMP CMP_CLK C_CMP_CLK iso_b VDDD VSS sg13g2_and2_1
 XISOBIAS BIAS_PD C_BIAS_PD iso VDDD VSS sg13g2_or2_1
-XISOFOUT fout_iso C_FOUT iso_b VDDD VSS sg13g2_and2_1
 
-* output driver, 5 pF with edges of a few ns
-XFOUT FOUT fout_iso VDDD VSS sg13g2_buf_8
+* FOUT isolation and pad driver in one cell
+XISOFOUT FOUT C_FOUT iso_b VDDD VSS sg13g2_and2_2 ; 15 ns edges into 5 pF, 38 nA where a buf_8 leaks 150 nA
 
 .ends power_control

@@ -67,6 +67,12 @@ points here. With it the whole converter ran to the end at tt and fast, with
 every ramp a whole number of cycles (runs dev2-converter_12p-tt,
 dev2-converter_24p-tt, dev-converter_12p-fast, dev-converter_24p-fast).
 
+The testbenches with the logic as transistors later left abstol at its
+default of 1 pA, with which a deck at slow ran past a stop that it met at
+1e-14 A; chgtol, which sets the time step on the cells' charges, stays at
+1e-17 C. The slow process still stops converter_gates (failure note
+'Time-step stops at the logic's inputs at slow').
+
 Still open: the cost. Gear takes about twice the steps of trapezoidal
 integration, about 6000 steps a microsecond at 60 ms a step, so a
 whole-converter run takes 30 to 46 CPU minutes (converter_12p at tt 2744 s),

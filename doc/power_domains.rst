@@ -1,0 +1,161 @@
+Power-down domains
+==================
+
+The control logic sits on a switched rail, VDDS, behind an sg13_hv PMOS
+header, so that its lv cells leak nothing in power-down. What must stay alive
+while the rail is down sits in the always-on power control on VDDD
+(``circuits/power_control.spice``). The analog blocks and the level shifters
+are on VDDA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - domain
+     - supply
+     - content
+   * - always-on
+     - VDDD
+     - PD and RST_N receivers, the power-down latch, the header driver, the
+       rail clamp, the power-on reset, the clock gate, the isolation enable
+       and the isolation gates towards every level shifter and FOUT
+   * - switched
+     - VDDS, from VDDD through the header
+     - the synthesised control logic
+   * - analog
+     - VDDA
+     - every analog block and the level shifters
+
+Sequence
+--------
+
+* PD high is synchronised by the logic and applied at the next slot 3, so the
+  phases reach their safe levels without overlap. The logic then raises
+  PD_ACK.
+* The power-down latch (an o21ai_1 and an inv_1) is set by PD_ACK while PD is
+  high, and is cleared by PD low as a level. A header driven by the
+  controller itself would turn off, lose the rail and turn on again for as
+  long as PD is high (design review R3).
+* The latch closes the isolation first, through sleep_b into the enable
+  gate, and turns the header off through an inv_1. The clamp, an sg13_hv NMOS
+  that shares the header's gate, then holds VDDS at ground (see the failure
+  note on the slow decay of the switched rail).
+* The clock gate (an and2_1) stops CLK at the logic's input while the latch
+  is set.
+* PD low clears the latch. The header turns on over about 20 ns, VDDS is
+  sensed high by a nand2_1, and an RC of rppd and cap_cmim (three legs of
+  13 kohm and 0.5 pF) holds the logic's reset for a further 20 ns, so the
+  flops leave reset on a full rail and in the safe state.
+* The isolation is released only when the logic reports READY and its reset
+  has ended, before the wake wait begins.
+
+Isolation
+---------
+
+Every output of the logic passes an always-on gate before it reaches a level
+shifter or FOUT. The gate's second input comes from the always-on side, so it
+cuts the gate's stack while VDDS is down and a floating output draws no
+current (design review R2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - signal
+     - safe level
+     - gate
+   * - ck1, hx, cmp_clk
+     - low
+     - and2_1 with iso_b
+   * - ck2, ck2a, int_rst, bias_pd
+     - high
+     - or2_1 with iso
+   * - FOUT
+     - low
+     - and2_2 with iso_b, which is also the pin's driver (15 ns edges into
+       5 pF)
+
+Sizes chosen for leakage
+------------------------
+
+At fast (ff, 1.32 V, 125 C) each always-on cell leaks in its power-down
+state. The choices below are in the failure note on the leakage of the
+always-on power control, with the figures of a deck of the power control
+and the synthesised logic alone:
+
+* header 1000 um at 0.6 um in four devices, 48 nA off (82 nA at 0.45 um);
+* header driver inv_1, 5 nA (a buf_8 leaked 91 nA);
+* FOUT and2_2, 38 nA (a buf_8 leaked 150 nA);
+* power-on reset delay from rppd and cap_cmim, where two dlygate4sd3 cells
+  leaked 39 nA each;
+* rail clamp 1 um by 0.45 um, 0.1 nA off.
+
+Figures
+-------
+
+The powerdown testbench runs the whole converter with the logic as
+transistors, enters power-down from the running controller with CLK running,
+and averages both supplies once the header is off and VDDS has settled. At
+125 C, in the sign-off run (run sorvane), against the specification's 1 uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - total (uA)
+     - VDDA (uA)
+     - VDDD (uA)
+     - VDDS (mV)
+     - entry (us)
+     - time (s)
+   * - tt
+     - 0.191
+     - 0.093
+     - 0.097
+     - 0.14
+     - 0.34
+     - 426
+   * - slow
+     - 0.064
+     - 0.043
+     - 0.022
+     - 0.11
+     - 0.34
+     - 450
+   * - fast
+     - 0.732
+     - 0.268
+     - 0.463
+     - 0.23
+     - 0.34
+     - 421
+
+Entry is the time from the PD request to the header's turn-off. The time is
+the wall time of each run folder with eight single-thread runs sharing eight
+cores, within the 10 CPU-minute aim.
+
+PD in the middle of a ramp
+--------------------------
+
+``make pd-midramp`` runs the whole converter at 24 pF at tt with the logic as
+transistors and the extracted CVC core (run pd_midramp-tt, 3359 CPU s). PD is
+released at 300 ns, asserted again at 5.7 us, 0.83 of a cycle into the second
+ramp, and released at 10.7 us. The measurement checks the level-shifter
+outputs and FOUT:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - figure
+     - result
+   * - no overlap of ck1 and ck2 at the level-shifter outputs
+     - overlap 0 ns, least gap 62.4 ns
+     - pass
+   * - FOUT low in power-down
+     - FOUT was high when PD rose. It falls as the isolation closes, crossing
+       VDDD/2 2 ns before the header turns off, is 0.43 V at that instant and
+       under 0.2 mV 20 ns later; the measurement's maximum over power-down
+       is 0.398 V against VDDD/2 = 0.6 V
+     - pass
+   * - the first ramp after wake a full one
+     - 2.01 cycles, the same as the ramp before the assertion
+     - pass
