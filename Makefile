@@ -4,13 +4,16 @@ CELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON ?= python3
 CONFIG := signoff/sorvane.toml
+# whole-converter runs recorded outside the sign-off run
+RECORDS := signoff/converter_records.toml
+JOBS ?= $(shell nproc)
 export PDK_ROOT
 
-.PHONY: all build sizing logic converter test clean
+.PHONY: all build sizing logic converter test clean crossings threshold-24p
 
 all: build converter
 
-build: sizing logic
+build: sizing logic cosim extracted
 
 # gm/ID, switch and block sizing tables from the kit
 sizing: build/sizing/gmid_tt.csv build/sizing/switch_ron.csv
@@ -36,16 +39,76 @@ build/ctrl/sorvane_ctrl.spice: build/ctrl/sorvane_ctrl.json rtl/spice_netlist.py
 	$(PYTHON) rtl/spice_netlist.py $< $(CELL_SPICE) $@
 
 # main job: the whole converter at typical, 12 and 24 pF
-converter: logic
+converter: build
 	signoff sim $(CONFIG) converter_12p --corner tt
 	signoff sim $(CONFIG) converter_24p --corner tt
 
-# the README's test command: the open items, the tests and the whole sign-off run
+# the README's test command: the open items, the tests, the own layout rules and both sign-off runs
 test: build
 	@echo "open items, signoff/pending:"
 	@cat signoff/pending
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) layout-rules
 	signoff run $(CONFIG)
+	signoff run signoff/cvc_core.toml
+
+# records outside the sign-off run, written to doc/
+crossings: build
+	signoff run signoff/crossings.toml -j $(JOBS) > build/crossings.log; status=$$?; \
+	$(PYTHON) doc/plots/crossings_table.py build/signoff/crossings/spec/values.csv doc/crossings.rst && \
+	test $$status -le 1
+
+threshold-24p: build
+	signoff sim -j 2 $(CONFIG) threshold_24p --corner tt --samples 30 --out build/signoff/threshold_24p-tt
+	signoff sim -j 2 $(CONFIG) threshold_24p --corner slow --samples 30 --out build/signoff/threshold_24p-slow
+	signoff sim -j 2 $(CONFIG) threshold_24p --corner fast --samples 30 --out build/signoff/threshold_24p-fast
 
 clean:
 	rm -rf build
+
+# co-simulated control logic
+.PHONY: cosim converter-robustness converter-mismatch-fast converter-caps-high
+cosim: build/cosim/sorvane_ctrl.vvp
+
+build/cosim/sorvane_ctrl.vvp: rtl/sorvane_ctrl_cosim.sv rtl/sorvane_ctrl.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -s sorvane_ctrl_cosim -o $@ rtl/sorvane_ctrl_cosim.sv rtl/sorvane_ctrl.sv
+
+# power-down sequence: PD asserted half way up a ramp and released 5 us later, at the typical corner,
+# outside CI; the post step prints its figures and fails on a broken check
+.PHONY: pd-midramp
+pd-midramp: logic extracted
+	signoff sim $(RECORDS) pd_midramp --corner tt --out build/signoff/pd_midramp-tt
+
+# whole-converter records outside the sign-off run, kept in doc/cosimulation.rst
+
+build/records/top_reordered.inc: benches/top.inc
+	mkdir -p build/records
+	awk 'NR == FNR { line[$$1] = $$0; next } $$1 == "VDDA" { print line["XDUT"]; next } \
+		$$1 == "XDUT" { print line["VDDA"]; next } { print } \
+		END { exit !("VDDA" in line && "XDUT" in line) }' $< $< > $@
+
+converter-robustness: cosim build/records/top_reordered.inc
+	signoff sim $(RECORDS) converter_24p_reordered --corner tt --out build/signoff/converter_24p-tt-reordered
+	signoff sim $(CONFIG) converter_24p --corner tt --at rref=1000 --out build/signoff/converter_24p-tt-rref1k
+
+converter-mismatch-fast: cosim
+	signoff sim -j 2 $(RECORDS) converter_12p --corner fast --out build/signoff/converter_12p-fast-mismatch
+
+converter-caps-high: cosim
+	signoff sim $(RECORDS) converter_12p_caps_high --corner tt --out build/signoff/converter_12p-tt-caps-high
+
+# layout of the CVC core
+.PHONY: layout layout-rules extracted
+LAYOUT_CELLS := opamp cvc_switch cvc_caps
+
+layout:
+	for cell in $(LAYOUT_CELLS); do $(PYTHON) layout/$$cell.py --out build/gds/$$cell.gds || exit 1; done
+
+layout-rules: layout
+	$(PYTHON) layout/rules.py $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+# Magic's netlists of the core with parallel fingers merged, which the whole-converter benches simulate
+extracted: layout
+	signoff extract signoff/cvc_core.toml $(LAYOUT_CELLS)
+	for cell in $(LAYOUT_CELLS); do $(PYTHON) layout/merge.py build/extracted/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; done

@@ -3,10 +3,12 @@ Design review
 
 The architecture was reviewed before design work by reviewers who had only the
 specification, its locked limits and the architecture. A second reading of the
-architecture and the specification added cases S1 and S2. The table keeps each
-finding that held, the fix taken and what covers it now. A covering row that is
-not yet met, or a part not yet built, is named as such and stands in the
-pending list.
+architecture and the specification added cases S1 and S2. The first cut was then
+run and read, and the change that followed it (the control logic behind a
+header, the RTL co-simulated in the step-count testbenches) was reviewed once
+more, which added R1 to R7. The table keeps each finding that held, the fix taken
+and what covers it now. A covering row that is not yet met, or a part not yet
+built, is named as such and stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -30,20 +32,22 @@ pending list.
      - blocking
      - Power-down with CLK running clocks every flip-flop, about 0.4 uA each,
        against a 1 uA limit.
-     - CLK is gated at the input under a sleep latch that the controller sets
-       once the safe state is applied and PD falling clears.
-     - powerdown_current row at 125 C with CLK running: met at tt and slow,
-       missed at fast (2.95 uA, 2.67 uA of it logic leakage on VDDD), so the
-       plan's fallback, the logic behind an sg13_hv PMOS header with clamps
-       that hold the safe state, is open and in the pending list.
+     - The first cut gated CLK under a sleep latch inside the logic, which left
+       2.67 uA of lv-cell leakage at fast and 125 C. The logic now sits behind
+       an sg13_hv PMOS header on a switched rail, and CLK reaches it through an
+       always-on clock gate that the power-down latch closes (R2, R3).
+     - powerdown_current row at 125 C with CLK running, at every corner.
    * - DR3
      - major
      - With C1/C2 = 1/2 the step-count margin at fast and 12 pF is 16.7 mV,
        below the errors of about 20 mV at 3 sigma, so a fifth step is needed.
      - C1:C2 = 5:8 (now 10:16 units of 0.25 pF), with op-amp B's offset
        budgeted at 3 mV at 3 sigma; see also S1.
-     - steps_12p and steps_24p rows; a mismatch run of converter_12p at fast
-       outside CI is not yet made.
+     - steps_12p and steps_24p rows at every corner; the project's row
+       threshold_error (threshold_12p, 30 mismatch samples at each corner) and
+       its margins in the note on the trip threshold; the mismatch run of
+       converter_12p at fast (make converter-mismatch-fast), recorded in the
+       note on the co-simulated logic.
    * - DR4
      - major
      - During the wake wait the unbiased preamp and a stale SR latch can
@@ -58,9 +62,10 @@ pending list.
        that never turns off passes 20% high, and an average from PD release
        hides the converting current.
      - start_us counts as never when the settled current is over 25% off the
-       design value of its corner or the start-up branch still conducts;
-       idd_ma is averaged between the first and second trips.
-     - startup row, met at every corner; supply_current row.
+       design value or the start-up branch still conducts; idd_ma is averaged
+       over whole cycles between the first and second trips.
+     - startup row at every corner, with the planted fault startup_open;
+       supply_current row on converter_gates.
    * - DR6
      - minor
      - The model had no term for op-amp B's offset or C1's switch charge.
@@ -71,9 +76,9 @@ pending list.
      - Level-shifter pull-downs have about 0.25 V of overdrive at slow, -40 C
        and 1.08 V.
      - Pull-downs 4.0 times the n/p ratio of the kit's level-up cell.
-     - level_shifter testbench at slow (delay 1.77 ns, run dev-blocks); every
-       whole-circuit row at slow, open while the whole-converter bench's
-       operating point fails at slow.
+     - level_shifter testbench at slow and at the crossings
+       (level_shifter_delay_crossing, at most 2.05 ns, run crossings); every
+       whole-circuit row at slow.
    * - S1
      - major
      - With N = ceil(N_ratio) the error N - N_ratio lies anywhere from 0 to 1,
@@ -85,14 +90,88 @@ pending list.
        N - N_ratio lies within plus or minus 0.5 before errors. In the case
        above four steps then reach 570 mV and three reach 443 mV.
      - steps_12p and steps_24p rows at the corners; the 12 pF run with the
-       capacitors 8% high is pending.
+       on-chip capacitors 8% high (make converter-caps-high), recorded in the
+       note on the co-simulated logic.
    * - S2
      - major
      - The specification wants the CVC and op-amp rows met on the extracted
        layout, but the single configuration of kind models judges schematics,
        so wiring capacitance in the drawn array could move the slope unseen.
      - A second configuration of kind analog for the drawn CVC core (opamp,
-       cvc_switch, cvc_caps), holding the five CVC and op-amp rows on the
-       extracted netlist with DRC and LVS.
-     - Not built yet: the layout and that configuration stand in the pending
-       list.
+       cvc_switch, cvc_caps), with DRC, LVS and its rows on the extracted
+       netlists; the whole-converter configuration simulates the same
+       extracted cells.
+     - signoff/cvc_core.toml in the sign-off run, with the planted fault
+       cr_in_cf_layout; cvc_offset, cvc_slope, stability and the whole-converter
+       rows of signoff/sorvane.toml on the extracted core.
+   * - R1
+     - blocking
+     - With the logic as 990 lv transistors a whole-converter run took 30 to 46
+       CPU minutes, and its operating point failed at slow, with two elements
+       reordered, and with a reference through a higher source impedance.
+     - The step-count testbenches co-simulate the RTL in Icarus with kit cells
+       at its boundary, and every whole-circuit testbench starts from unpowered
+       supplies with RST_N low and PD high, with no node set.
+     - steps_12p and steps_24p rows at every corner; make
+       converter-robustness (two elements reordered, references through
+       1 kohm), recorded in the note on the co-simulated logic.
+   * - R2
+     - blocking
+     - Clamps on the level-shifter input nets share each net with an output of
+       the unpowered logic, and held high they fed the switched rail back up
+       to 0.87 V, with 138 uA from VDDD at fast.
+     - Always-on isolation gates (OR where the safe level is high, AND where it
+       is low) stand between the logic and every shifter and FOUT, and each has
+       a second input from the always-on side that cuts its stack while the
+       rail is down.
+     - powerdown_current at every corner at 125 C, met (0.191, 0.064 and
+       0.732 uA at tt, slow and fast, run sorvane).
+   * - R3
+     - blocking
+     - A header enabled by the controller turns off, the logic collapses, the
+       header turns on again, and the logic cycles for as long as PD is high.
+     - An always-on power-down latch, set by the controller's acknowledgement
+       while PD is high and cleared by PD low as a level, drives the header and
+       the isolation. The isolation is released only once the logic reports
+       its reset done.
+     - powerdown_current; the PD assertion in mid-ramp (make pd-midramp),
+       recorded in the note on the power-down domains; the logic bench's
+       power-down case when it is built.
+   * - R4
+     - major
+     - With the RTL in Icarus the rail's turn-on, the power-on reset and the
+       isolation release are never simulated on transistors, so the wake row
+       would pass on a model of them.
+     - The wake and supply_current rows read converter_gates, with the logic
+       as transistors from power-down through wake and two ramps at 24 pF.
+     - wake and supply_current, met at tt and fast (run sorvane); with the
+       slow process converter_gates stops before its first trip, and both
+       rows stand in the pending list (failure note 'Time-step stops at the
+       logic's inputs at slow'); the project's row gates_count at tt, met.
+   * - R5
+     - minor
+     - The always-on domain was estimated at 0.40 uA at fast and 125 C, over
+       its 0.3 uA line.
+     - VDDD line of 0.45 uA; the header driver, the power-on reset delay and
+       the FOUT driver were chosen for leakage (see the note on the power-down
+       domains).
+     - powerdown_current, which prints VDDA and VDDD apart.
+   * - R6
+     - major
+     - measure/startup.py compared the settled bias current with a design
+       value keyed to the corner's name, so it read never at ss and 125 C and
+       at ff and -40 C while the bias ran at 12.1 and 9.0 uA.
+     - The bias_start testbench solves the beta-multiplier equation on
+       replicas of its devices at the simulated process, supply and
+       temperature, and the measurement judges against that.
+     - startup row; startup_crossing at slow_hot (1.23 us) and fast_cold
+       (1.22 us), run crossings.
+   * - R7
+     - major
+     - The op-amp's unity-gain frequency was 18.3 MHz at ss and 125 C, 7% over
+       the 17 MHz limit before any wiring.
+     - Tail 70 uA and each half of the input pair 280/2 um (see the note on
+       the op-amp's bandwidth with the slow process hot).
+     - opamp_ugbw_crossing (at least 20 MHz on the schematic, 21.5 MHz at
+       slow_hot, run crossings); opamp_ugbw on the extracted op-amp in
+       signoff/cvc_core.toml.

@@ -19,7 +19,7 @@ runs from VDDD (1.08 to 1.32 V) on the kit's sg13g2 standard cells.
  sensor Cx  [cvc_caps]   |  VC    |                                              | TRIP
  CX_SNS ----[opamp A]----+--[int_switch, int_caps, opamp B]                      v
                                                                          [control logic] --> FOUT
- CLK, RST_N, PD ------------------------------------------------------->  rtl/sorvane_ctrl.sv
+ CLK, RST_N, PD --> [power_control: latch, header, POR, isolation] <-->  rtl/sorvane_ctrl.sv (on VDDS)
                                                                                |
      [bias: beta multiplier, start-up, PD] <-- [level_shifter x7] <-- ck1 ck2 ck2a int_rst hx cmp_clk bias_pd
 ```
@@ -34,48 +34,71 @@ runs from VDDD (1.08 to 1.32 V) on the kit's sg13g2 standard cells.
 | int_caps | `circuits/int_caps.spice` | C1 = 10, C1H = 5 and C2 = 16 units of 0.25 pF, common centroid |
 | comparator | `circuits/comparator.spice` | rppd-loaded NMOS preamp, StrongARM latch, NAND SR latch cleared in the safe state, down-shift to VDDD |
 | level_shifter | `circuits/level_shifter.spice` | VDDD to VDDA shifter with true and complement outputs |
-| control | `rtl/sorvane_ctrl.sv` | slot counter, phases, trip capture, FOUT, power-down, wake wait, reset, clock gate under a sleep latch |
-| top | `circuits/sorvane.spice` | the converter; it instances the blocks and the synthesised control netlist |
+| power_control | `circuits/power_control.spice` | always-on part on VDDD: PD and RST_N receivers, power-down latch, sg13_hv PMOS header and clamp of the switched logic rail, power-on reset, clock gate and the isolation gates towards the shifters and FOUT |
+| control | `rtl/sorvane_ctrl.sv` | slot counter, phases, trip capture, FOUT, power-down acknowledgement, wake wait and reset; synthesised onto sg13g2 cells on the switched rail |
+| top | `circuits/sorvane.spice` | the converter; it instances the blocks, the power control and the control logic |
+| layout | `layout/opamp.py`, `layout/cvc_switch.py`, `layout/cvc_caps.py` | gdstk scripts of the drawn CVC core, placing the kit's PCells through KLayout; `layout/rules.py` measures the kit's LU.b and wide-line spacing rules on each GDS |
 
 ## Results
 
-All figures are schematic (no layout is drawn yet), from `signoff sim` runs of
-2026-12-24 with `--out build/signoff/RUN`; the run is named in the last column.
-The whole sign-off run of commit 3b4c468 (`bash .ci/run` on a fresh clone,
-2026-12-24, SIGNOFF OPEN, 58 minutes on 8 cores, 295 CPU minutes) gave the same
-figures at tt and fast, 2.95 / 0.115 / 0.589 uA of power-down current
-(fast / slow / tt), and no value at slow for the whole-converter rows. tt is 3.3 V, 27 C, VDDD 1.2 V;
-slow is ss, 3.0 V, -40 C, 1.08 V with the high capacitor and resistor corners;
-fast is ff, 3.6 V, 125 C, 1.32 V with the low ones.
+Figures of the sign-off run `signoff run signoff/sorvane.toml` of 2026-12-24
+(run sorvane, folder `build/signoff/sorvane`; SIGNOFF OPEN, 228 CPU minutes,
+49 minutes on 8 cores shared with other runs). The op-amp, cvc_switch and
+cvc_caps are simulated from their extracted layout (`make extracted`); every
+other block from its schematic. signoff's table marks rows of this
+configuration, which is of kind models, as met "on the schematic" all the
+same. tt is 3.3 V, 27 C, VDDD 1.2 V; slow is ss, 3.0 V, -40 C, 1.08 V with the
+high capacitor and resistor corners; fast is ff, 3.6 V, 125 C, 1.32 V with the
+low ones.
 
-| row | limit | tt | slow | fast | run |
-|---|---|---|---|---|---|
-| function_typical_12p (n_error at 12 pF) | -1 to 1 | **+0.443** (N = 4, N_ratio 3.557, F = 250 kHz) | | | dev2-converter_12p-tt |
-| function_typical_24p (n_error at 24 pF) | -1 to 1 | **+0.476** (N = 2, N_ratio 1.524, F = 500 kHz) | | | dev2-converter_24p-tt |
-| steps_12p | -1 to 1 | +0.443 | not measured: operating point fails | -0.101 (N = 3, N_ratio 3.101) | dev2-converter_12p-tt, dev-converter_12p-fast |
-| steps_24p | -1 to 1 | +0.476 | not measured: operating point fails | -0.354 (N = 1, N_ratio 1.354) | dev2-converter_24p-tt, dev-converter_24p-fast |
-| wake | at most 10 us | 4.86 us | not measured | 4.36 us | as steps_24p |
-| supply_current (3.3 V, 27 C) | at most 2.4 mA | 1.22 mA | 1.09 mA with an earlier bench order; not measured with this one | 1.40 mA | dev2-converter_24p-tt, dev-converter_24p-slow, dev-converter_24p-fast |
-| powerdown_current (125 C, CLK running) | at most 1 uA | 0.59 uA | 0.11 uA | **2.95 uA, missed** | dev-powerdown, dev3-powerdown |
-| cvc_offset (30 samples a corner) | -6 to 6 mV | 0.27 to 0.33 mV | -0.23 to -0.00 mV | 0.85 to 0.96 mV | lead-offset, dev3-offset |
-| cvc_slope | -2 to 2 % | +0.018 % | -0.430 % | +0.001 % | dev-blocks |
-| opamp_gain | at least 69 dB | 85.4 dB | 85.0 dB | 84.3 dB | dev-blocks |
-| opamp_ugbw | at least 17 MHz | 25.3 MHz | 29.1 MHz | 21.1 MHz | dev-blocks |
-| opamp_pm | at least 55 deg | 70.0 deg | 74.1 deg | 64.0 deg | dev-blocks |
-| stability (least loop margin) | at least 55 deg | 79.9 deg | 84.1 deg | 74.8 deg | dev-blocks |
-| startup | at most 4 us | 1.34 us | 1.54 us | 1.16 us | dev-blocks |
-| model_step_*, logic_bench, logic_reset, flow_* | | not built yet | | | |
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| function_typical_12p, steps_12p (n_error at 12 pF) | -1 to 1 | +0.443 (N = 4, N_ratio 3.557, F = 250 kHz) | -0.044 (N = 4, N_ratio 4.044) | -0.101 (N = 3, N_ratio 3.101) |
+| function_typical_24p, steps_24p (n_error at 24 pF) | -1 to 1 | +0.476 (N = 2, N_ratio 1.524, F = 500 kHz) | +0.300 (N = 2, N_ratio 1.700) | -0.354 (N = 1, N_ratio 1.354) |
+| wake (converter_gates) | at most 10 us | 4.99 us | **no value: the run stops at 2.75 us** | 4.49 us |
+| supply_current (converter_gates, 3.3 V, 27 C) | at most 2.4 mA | 1.241 mA | **no value: the run stops at 1.63 us** | 1.425 mA |
+| powerdown_current (125 C, CLK running) | at most 1 uA | 0.191 uA | 0.064 uA | 0.732 uA |
+| cvc_offset (30 samples a corner) | -6 to 6 mV | -0.81 to -0.74 mV | -1.05 to -0.90 mV | -0.49 to -0.39 mV |
+| cvc_slope | -2 to 2 % | -0.276 % | -0.445 % | -0.378 % |
+| opamp_gain | at least 69 dB | 85.5 dB | 85.1 dB | 84.4 dB |
+| opamp_ugbw | at least 17 MHz | 31.6 MHz | 37.9 MHz | 25.7 MHz |
+| opamp_pm | at least 55 deg | 68.3 deg | 70.5 deg | 62.5 deg |
+| stability (least loop margin) | at least 55 deg | 79.2 deg | 83.7 deg | 73.3 deg |
+| startup | at most 4 us | 1.34 us | 1.54 us | 1.16 us |
+| threshold_error (project row, 30 samples a corner) | -35 to 35 mV | -15.0 to -3.0 mV | -11.0 to +1.0 mV | -17.0 to -5.0 mV |
+| gates_count (project row, converter_gates n_error) | -1 to 1 | +0.476 (N = 2, 2, as the RTL) | | |
+| model_step_*, logic_bench, logic_reset, flow_* | | not built yet | | |
 
-Block figures outside the rows, same runs: op-amp 542 uA and gm2 7.7 / 8.7 /
-6.4 mS; bias 38 uA, output 10.07 / 6.95 / 15.75 uA; level shifter delay 1.42 /
-1.77 / 1.17 ns; comparator delay 1.10 / 1.58 / 1.05 ns (tt / slow / fast).
-The fast step counts are N = ceil(N_ratio - 0.5) of the half-C1 branch.
+The step counts come from converter_12p and converter_24p, which co-simulate
+the RTL with kit cells at its boundary (note 'Co-simulated control logic'); wake,
+supply_current and gates_count from converter_gates, with the synthesised
+logic as transistors. converter_gates stops with a too-small time step with
+the slow process, before its first trip, so wake and supply_current have no
+value there (failure note 'Time-step stops at the logic's inputs at slow'); the co-simulated converter_24p
+wakes in 4.99 us and draws 0.866 mA at slow. Both rows stand in
+`signoff/pending`.
 
-Open: the slow corner of the whole converter, whose operating point does not
-converge in the committed bench; the power-down current at fast; the speed of
-the whole-converter runs (30 to 46 CPU minutes each against a 10-minute aim);
-and the model, logic bench, reset test, flow and layout. Each stands in
-`signoff/pending` with its reason.
+The drawn CVC core is judged on its own by `signoff run signoff/cvc_core.toml`
+(DRC, LVS and the op-amp and CVC rows on the extracted netlists; run
+cvc_core, SIGNOFF PASS, 315 CPU seconds): gain 85.6 / 85.2 / 84.4 dB,
+unity-gain frequency 31.9 / 38.4 / 25.9 MHz, phase margin 68.3 / 70.3 /
+62.4 deg and CVC slope -0.28 / -0.45 / -0.19 % at tt / slow / fast, with zero
+DRC errors, an LVS match and the planted fault cr_in_cf_layout caught. See the note 'Layout of the CVC core'.
+
+Records outside the sign-off run (notes 'Co-simulated control logic', 'Power-down
+domains' and 'Crossings of the operating ranges'): converter_24p with two elements reordered (N = 2, +0.476)
+and with 1 kohm references (N = 1, -0.524); converter_12p with every cap_cmim
+8% high (N = 4, +0.055); converter_12p over mismatch at fast (eight samples,
+-0.105 to -0.100); PD asserted 0.83 of the way up a ramp and released 5 us later (no overlap
+of ck1 and ck2, FOUT low in power-down, the first ramp after wake a full
+2.01 cycles like the one before); and every row of the crossings met at all five (run crossings, on the
+schematic: op-amp bandwidth at least 21.5 MHz, start-up 0.97 to 1.48 us,
+steps_12p -0.101 to -0.047 and steps_24p -0.354 to +0.299).
+
+Open: the slow process of converter_gates; the run-time aims (converter_12p
+181 to 197 s against 180, converter_gates at tt 1920 s against 1800, the whole
+run 228 CPU minutes against 200); and the model, logic bench, reset test and
+flow. Each stands in `signoff/pending` with its reason.
 
 ## Commands
 
@@ -83,31 +106,56 @@ On a fresh machine with the tools below, from the project's root:
 
     make
 
-builds everything into `build/` (the gm/ID, switch and block sizing tables from
-the kit, and the control logic synthesised by Yosys onto the sg13g2 cells with
-its SPICE netlist) and runs the main job: the whole converter at typical at 12
-and 24 pF, which prints the step count N (n1, n2, n3 for the first three ramps),
-its error against the capacitor ratio and the output frequency F (f_khz).
+builds everything into `build/`: the gm/ID, switch and block sizing tables
+from the kit, the control logic synthesised by Yosys onto the sg13g2 cells with
+its SPICE netlist, the RTL compiled by Icarus for co-simulation, and the CVC
+core's layout (`make layout`, GDS in `build/gds/`, none committed) with its
+extracted netlists. It then runs the main job: the whole converter at typical
+at 12 and 24 pF, which prints the step count N (n1, n2 for the first two ramps
+after wake), its error against the capacitor ratio, the wake time and the
+output frequency F (f_khz).
 
     make test
 
 is the test command. It prints the open items of `signoff/pending`, runs the
-tests of the measurement code under `tests/` and then `signoff run
-signoff/sorvane.toml`, the whole sign-off run of every row at every corner.
-`.ci/run` installs what the project uses and calls it.
+tests of the measurement and layout code under `tests/`, measures the project's
+two layout rules on the drawn GDS (`make layout-rules`), and then runs
+`signoff run signoff/sorvane.toml` (the whole converter, every row at every
+corner) and `signoff run signoff/cvc_core.toml` (the drawn CVC core: DRC, LVS
+and its rows on the extracted netlists). `.ci/run` installs what the project
+uses and calls it.
+
+Records outside the sign-off run, each written to `doc/`:
+
+    make crossings                  block benches and the converter where the ranges cross, into doc/crossings.rst
+    make threshold-24p              the trip threshold at 24 pF over mismatch
+    make converter-robustness       converter_24p with two elements reordered, and with 1 kohm references
+    make converter-caps-high        converter_12p with every cap_cmim 8% high
+    make converter-mismatch-fast    converter_12p over mismatch at fast
+    make pd-midramp                 PD asserted half way up a ramp and released 5 us later
 
 ## Tools
 
 - `signoff`, the sign-off command of this machine, is a tool that the project
   needs. Its last line is the verdict, and only SIGNOFF PASS is signed off.
   SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
-- ngspice 45 with the kit's OSDI models, Yosys with read_slang, IHP SG13G2 under
-  `$PDK_ROOT/ihp-sg13g2`, GNU make, and Python 3 with numpy and pytest.
+- ngspice 45 with the kit's OSDI models and XSPICE's d_cosim, Icarus Verilog
+  (iverilog, vvp), Yosys with read_slang, IHP SG13G2 under
+  `$PDK_ROOT/ihp-sg13g2`, GNU make, and Python 3 with numpy, pytest, gdstk and
+  the klayout module.
 
 ## Documents
 
 - `doc/design_review.rst`: the project's design review table, with the test or
   run that covers each finding.
+- `doc/cosimulation.rst`: the co-simulated control logic, its boundary cells and
+  delays, and the whole-converter records.
+- `doc/power_domains.rst`: the switched logic rail, the always-on power control
+  and the PD mid-ramp record.
+- `doc/threshold.rst`: the trip threshold over mismatch and the step-count
+  margin it leaves.
+- `doc/crossings.rst`: the crossings of the operating ranges (generated).
+- `doc/layout.rst`: the drawn CVC core, with a picture of each cell.
 - `doc/failures/`: one short note for each design failure met, with its cause
   and fix.
 - `signoff/pending`: every row not met yet, and every part not built yet.
