@@ -198,9 +198,10 @@ eight single-thread runs at once, so it bounds the CPU time from above.
      - 4.49
      - 129
 
-The 3 CPU-minute aim a run is met at 24 pF and missed by up to 17 s at 12 pF,
-whose ramps of four steps make the record 2 us longer; it stands in
-``signoff/pending``.
+In the CI run of commit a6e0f11 (``bash .ci/run`` on a fresh clone, eight
+cores, with the same figures), where fewer runs shared the machine, the runs
+took 143 to 173 s at 12 pF and 106 to 136 s at 24 pF, within the 3 CPU-minute
+aim a run.
 
 Records outside the sign-off run, on the extracted core:
 

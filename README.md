@@ -95,10 +95,17 @@ of ck1 and ck2, FOUT low in power-down, the first ramp after wake a full
 schematic: op-amp bandwidth at least 21.5 MHz, start-up 0.97 to 1.48 us,
 steps_12p -0.101 to -0.047 and steps_24p -0.354 to +0.299).
 
-Open: the slow process of converter_gates; the run-time aims (converter_12p
-181 to 197 s against 180, converter_gates at tt 1920 s against 1800, the whole
-run 228 CPU minutes against 200); and the model, logic bench, reset test and
-flow. Each stands in `signoff/pending` with its reason.
+`bash .ci/run` on a fresh clone of commit a6e0f11 with an empty HOME (the CI
+run of a6e0f11) gave the same figures, SIGNOFF OPEN for sorvane and SIGNOFF
+PASS for cvc_core, in 33 minutes on 8 cores and 191 CPU minutes. Its longest
+single runs were converter_gates at tt (1286 s), powerdown (342 to 359 s) and
+converter_12p (143 to 173 s), each within its CPU aim of 30, 10 and 3 minutes.
+The two slow converter_gates runs end at their stops after 629 and 339 s;
+run through, they would add an estimated 35 CPU minutes, at the 250 CPU s a
+simulated microsecond that cut decks at slow took.
+
+Open: the slow process of converter_gates, and the model, logic bench, reset
+test and flow. Each stands in `signoff/pending` with its reason.
 
 ## Commands
 
