@@ -23,7 +23,7 @@ RVCR vcrs vcr {rref}
 * VDDD current holds none of theirs
 VDRV vdrv 0 pwl(0 0 50n {vddd})
 VCLK clks 0 pulse(0 {vddd} 220n 2n 2n 29.25n 62.5n)
-XDRVCLK clk clks vdrv 0 sg13g2_buf_1
+XDRVCLK clk clks vdrv 0 sg13g2_buf_1 ; smallest buffer, sub-ns edges into the 50 fF pin and one cell input
 VRST rsts 0 pwl(0 0 200n 0 202n {vddd})
 XDRVRST rst_n rsts vdrv 0 sg13g2_buf_1
 VPD pds 0 pwl(0 0 50n {vddd} {pd_release} {vddd} {pd_release+2e-9} 0 {pd_return} 0 {pd_return+2e-9} {vddd})

@@ -12,12 +12,12 @@
 CWCLK CLK VSS 50f
 CWRST RST_N VSS 50f
 CWPD PD VSS 50f
-XBUFPD CORE_PD PD VDDD VSS sg13g2_buf_1
-XINVRST rst_b RST_N VDDD VSS sg13g2_inv_1
+XBUFPD CORE_PD PD VDDD VSS sg13g2_buf_1 ; smallest buffer: drives the latch and the logic's PD input, and leaks least
+XINVRST rst_b RST_N VDDD VSS sg13g2_inv_1 ; smallest inverter, one gate input
 
 * power-down latch
 * set by the acknowledgement while PD is high, cleared by PD low as a level
-XLATCH sleep_b PD_ACK sleep CORE_PD VDDD VSS sg13g2_o21ai_1
+XLATCH sleep_b PD_ACK sleep CORE_PD VDDD VSS sg13g2_o21ai_1 ; smallest cells: static latch on a few gate inputs
 XLATCHINV sleep sleep_b VDDD VSS sg13g2_inv_1
 
 * header
@@ -37,19 +37,20 @@ XMCLAMP VDDS hdr_g VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; 5 uA at 50 mV and ss
 * power-on reset
 * VDDS is sensed high, then an RC of the kit's rppd and cap_cmim holds the reset while the rail
 * finishes its ramp; lv delay cells would leak 39 nA each in power-down
-XPORSENSE por_b VDDS sleep_b VDDD VSS sg13g2_nand2_1
+XPORSENSE por_b VDDS sleep_b VDDD VSS sg13g2_nand2_1 ; a nand2_1 charges the 0.5 pF only through the resistor
 XRPOR por_b por_d VSS rppd w=1u l=51u b=2 ; three legs of 13 kohm
 XCPOR por_d VSS cap_cmim w=18u l=18u ; 0.5 pF, 20 ns with the resistor
-XPOR CORE_RST_N por_d rst_b VDDD VSS sg13g2_nor2_1
+XPOR CORE_RST_N por_d rst_b VDDD VSS sg13g2_nor2_1 ; drives the two flops of the logic's reset synchronizer
 
 * clock gate
-XCLKGATE CORE_CLK CLK sleep_b VDDD VSS sg13g2_and2_1
+XCLKGATE CORE_CLK CLK sleep_b VDDD VSS sg13g2_and2_1 ; drives the clock pins of the logic's 18 flops and one inverter, unbuffered
 
 * isolation enable, released once the logic reports its reset done
-XISO iso READY CORE_RST_N sleep_b VDDD VSS sg13g2_nand3_1
+XISO iso READY CORE_RST_N sleep_b VDDD VSS sg13g2_nand3_1 ; smallest cells: each drives four isolation gates
 XISOB iso_b iso VDDD VSS sg13g2_inv_1
 
-* isolation gates, OR where the safe level is high and AND where it is low
+* isolation gates, OR where the safe level is high and AND where it is low; the smallest cells, as each
+* drives one level-shifter input
 XISOCK1 CK1 C_CK1 iso_b VDDD VSS sg13g2_and2_1
 XISOCK2 CK2 C_CK2 iso VDDD VSS sg13g2_or2_1
 XISOCK2A CK2A C_CK2A iso VDDD VSS sg13g2_or2_1

@@ -44,6 +44,16 @@ def worse(errors):
     return max(errors, key=abs)
 
 
+def ramp_cycles(edge, resets, slot, after=-np.inf):
+    """Length in conversion cycles of the ramp that ends at a FOUT edge, from the last integrator reset
+    after `after` and before the edge, less the reset's own slots."""
+    before = resets[(resets > after) & (resets < edge)]
+    if before.size == 0:
+        raise MeasureError(f"no integrator reset before the FOUT edge at {edge:.4g} s")
+    start = before[-1] - RESET_SLOTS * slot
+    return (edge - start) / (SLOTS * slot)
+
+
 def measure(waves, vddd):
     time = waves["time"]
     half = vddd / 2
@@ -66,11 +76,7 @@ def measure(waves, vddd):
 
     counts = []
     for edge in edges[:3]:
-        before = resets[(resets > release) & (resets < edge)]
-        if before.size == 0:
-            raise MeasureError(f"no integrator reset before the FOUT edge at {edge:.4g} s")
-        start = before[-1] - RESET_SLOTS * slot
-        cycles = (edge - start) / cycle
+        cycles = ramp_cycles(edge, resets, slot, after=release)
         if abs(cycles - round(cycles)) > 0.15:
             raise MeasureError(f"ramp ending at {edge:.4g} s lasts {cycles:.3f} cycles, not a whole number")
         counts.append(int(round(cycles)))

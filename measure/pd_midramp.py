@@ -10,11 +10,13 @@ import sys
 
 import numpy as np
 
+from measure.converter import RESET_SLOTS, SLOTS, ramp_cycles
 from measure.edges import clock_slot, crossings
 from measure.wave import MeasureError, figure, load
 
-SLOTS = 8
-RESET_SLOTS = 3
+# FOUT is judged once its fall into power-down is over, against a tenth of VDDD
+ASLEEP_SETTLE = 100e-9
+ASLEEP_LOW = 0.1
 VECTORS = ["time", "v(clk)", "v(pd)", "v(fout)", "v(xdut.d_int_rst)", "v(xdut.ck1)", "v(xdut.ck2)",
            "v(xdut.xpwr.hdr_g)"]
 
@@ -35,15 +37,6 @@ def overlap(time, first, second, level):
     if not gaps:
         raise MeasureError("ck1 and ck2 never hand over to each other")
     return shared, min(gaps)
-
-
-def ramp_cycles(edge, resets, slot):
-    """Length in conversion cycles of the ramp that ends at a FOUT edge, from the last integrator reset before it."""
-    before = resets[resets < edge]
-    if before.size == 0:
-        raise MeasureError(f"no integrator reset before the FOUT edge at {edge:.4g} s")
-    start = before[-1] - RESET_SLOTS * slot
-    return (edge - start) / (SLOTS * slot), start
 
 
 def measure(waves, vdd, vddd):
@@ -71,8 +64,8 @@ def measure(waves, vdd, vddd):
     if after.size == 0:
         raise MeasureError("no FOUT edge after the second release")
 
-    before_cycles, _ = ramp_cycles(float(awake[0]), resets, slot)
-    after_cycles, _ = ramp_cycles(float(after[0]), resets, slot)
+    before_cycles = ramp_cycles(float(awake[0]), resets, slot)
+    after_cycles = ramp_cycles(float(after[0]), resets, slot)
     running = resets[resets < request]
     if running.size == 0:
         raise MeasureError("no integrator reset before the request")
@@ -83,7 +76,7 @@ def measure(waves, vdd, vddd):
     turn_off = turn_off[(turn_off > request) & (turn_off < second)]
     if turn_off.size == 0:
         raise MeasureError("the header never turned off after the request")
-    asleep = (time >= turn_off[0]) & (time <= second)
+    asleep = (time >= turn_off[0] + ASLEEP_SETTLE) & (time <= second)
     fout_asleep = float(np.max(waves["v(fout)"][asleep]))
 
     shared, gap = overlap(time, waves["v(xdut.ck1)"], waves["v(xdut.ck2)"], vdd / 2)
@@ -99,7 +92,7 @@ def measure(waves, vdd, vddd):
     }
     checks = {
         "no overlap of ck1 and ck2": shared == 0.0,
-        "FOUT low in power-down": fout_asleep < half,
+        "FOUT low in power-down": fout_asleep < ASLEEP_LOW * vddd,
         "first ramp after wake a full one": round(after_cycles) == round(before_cycles)
         and abs(after_cycles - round(after_cycles)) < 0.15,
     }

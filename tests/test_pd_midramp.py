@@ -36,6 +36,12 @@ def test_fout_high_in_power_down_is_caught():
     assert checks["no overlap of ck1 and ck2"]
 
 
+def test_fout_half_low_in_power_down_is_caught():
+    figures, checks = run("pd_midramp_fout_half_low.txt")
+    assert figures["fout_asleep_v"] == pytest.approx(0.4, abs=1e-6)
+    assert not checks["FOUT low in power-down"]
+
+
 def test_partial_ramp_after_wake_is_caught():
     figures, checks = run("pd_midramp_partial_ramp.txt")
     assert figures["ramp_after_cycles"] == pytest.approx(1.0, abs=0.01)

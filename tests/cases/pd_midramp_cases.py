@@ -24,7 +24,7 @@ def write(name, stop, waves):
     pwl.write(HERE / name, stop, waves, 100e-9)
 
 
-def record(name, ramp_before=2, ramp_after=2, fout_falls=True, second_release=True, ck2_early=0.0, ck1_gap=SLOT, ck2_gap=SLOT):
+def record(name, ramp_before=2, ramp_after=2, fout_falls=True, fout_asleep=0.0, second_release=True, ck2_early=0.0, ck1_gap=SLOT, ck2_gap=SLOT):
     release = 0.3e-6
     clock = Wave()
     rise = 0.2e-6
@@ -39,12 +39,12 @@ def record(name, ramp_before=2, ramp_after=2, fout_falls=True, second_release=Tr
     request = edge + CYCLE
     entry = request + 0.6e-6
     if fout_falls:
-        fout.step(entry - 50e-9, 0.0)
+        fout.step(entry - 50e-9, fout_asleep)
     reset.step(entry - 50e-9, VDDD)
     again = request + 5e-6
     reset.step(SECOND_RAMP + 3 * SLOT, 0.0)
     after = SECOND_RAMP + ramp_after * CYCLE
-    fout.step(after + 3e-9, VDDD if fout_falls else 0.0)
+    fout.step(after + 3e-9, VDDD if fout_falls else fout_asleep)
     stop = after + CYCLE
 
     pd = Wave().step(50e-9, VDDD, 10e-9).step(release, 0.0).step(request, VDDD)
@@ -74,6 +74,7 @@ def main():
     record("pd_midramp_nominal.txt")
     record("pd_midramp_overlap.txt", ck2_early=SLOT + 20e-9)
     record("pd_midramp_fout_high.txt", fout_falls=False)
+    record("pd_midramp_fout_half_low.txt", fout_asleep=0.4)
     record("pd_midramp_partial_ramp.txt", ramp_after=1)
     record("pd_midramp_short_gap_ck1_first.txt", ck1_gap=40e-9)
     record("pd_midramp_short_gap_ck2_first.txt", ck2_gap=30e-9)
