@@ -12,6 +12,8 @@ import re
 import sys
 
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
+# what Magic writes on a device; any other parameter, or a multiplier other than 1, would be lost in the sum
+KNOWN = {"w", "l", "ng", "ad", "as", "pd", "ps", "pre_layout", "m"}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
          "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
@@ -54,6 +56,11 @@ def merge(text):
                 if not text_value:
                     raise NetlistError(f"unreadable parameter {item} in: {line}")
                 params[key.lower()] = text_value
+            unknown = sorted(set(params) - KNOWN)
+            if unknown:
+                raise NetlistError(f"{name} has parameters that merging would drop: {', '.join(unknown)}")
+            if value(params.get("m", "1")) != 1:
+                raise NetlistError(f"{name} has m={params['m']}, which merging does not carry")
             for key in ("w", "l"):
                 if key not in params:
                     raise NetlistError(f"{name} has no {key}")

@@ -175,8 +175,9 @@ def test_merge_keeps_other_gates_lengths_and_lines(tmp_path):
     assert text.splitlines()[-1] == ".ends cell"
 
 
-def test_merge_refuses_a_garbled_device(tmp_path):
-    assert merged("garbled", tmp_path)[0] == 1
+@pytest.mark.parametrize("case", ["garbled", "multiplier", "unknown_parameter"])
+def test_merge_refuses_a_device_it_cannot_sum(tmp_path, case):
+    assert merged(case, tmp_path)[0] == 1
 
 
 def test_merge_refuses_a_netlist_without_subcircuit(tmp_path):
