@@ -1,13 +1,11 @@
 """Offset, decision delay, clear and supply current from the comparator testbench."""
 
-import os
-import pathlib
 import sys
 
 import numpy as np
 
 from measure.edges import crossings, first_crossing, window_mean
-from measure.wave import MeasureError, figure, load
+from measure.wave import MeasureError, load, print_figures, run_folder
 
 WAVE_FILE = "comparator.txt"
 VECTORS = ["v(clk)", "v(inp)", "v(inn)", "v(trip)", "v(clr)", "v(vdda)", "v(vddd)", "i(vvdda)", "i(vvddd)"]
@@ -194,17 +192,7 @@ def measure(waves):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        waves = load(pathlib.Path(folder) / WAVE_FILE, VECTORS)
-        for name, value in measure(waves).items():
-            figure(name, value)
-    except MeasureError as error:
-        print(f"comparator: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return print_figures("comparator", lambda: measure(load(run_folder() / WAVE_FILE, VECTORS)))
 
 
 if __name__ == "__main__":

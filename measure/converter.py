@@ -5,16 +5,13 @@ command line) and prints n_error, wake_us and idd_ma with the figures behind the
 the worse of the first two ramps after wake; a third ramp, where the run has one, is printed as n3.
 """
 
-import argparse
-import os
-import pathlib
 import sys
 
 import numpy as np
 
 from measure.capacitor import ramp_capacitance
 from measure.edges import clock_slot, crossings
-from measure.wave import MeasureError, figure, load
+from measure.wave import MeasureError, load, record_main
 
 # capacitor-ratio theory, in units of the arrays (circuits/cvc_caps.spice, circuits/int_caps.spice)
 CF_UNITS = 20
@@ -104,24 +101,7 @@ def measure(waves, vddd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", nargs="?")
-    parser.add_argument("--vddd", type=float, default=None)
-    args = parser.parse_args(argv)
-    try:
-        record = args.record or pathlib.Path(os.environ["SIGNOFF_DIR"]) / "converter.txt"
-        vddd = args.vddd if args.vddd is not None else float(os.environ["SIGNOFF_VDDD"])
-    except KeyError as missing:
-        print(f"measure.converter: {missing} is not set and no value was given", file=sys.stderr)
-        return 2
-    try:
-        results = measure(load(record, VECTORS), vddd)
-        for name, value in results.items():
-            figure(name, value)
-    except MeasureError as error:
-        print(f"measure.converter: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return record_main("measure.converter", __doc__, "converter.txt", lambda record, vddd: measure(load(record, VECTORS), vddd), argv)
 
 
 if __name__ == "__main__":

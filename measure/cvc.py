@@ -1,15 +1,13 @@
 """Offset and slope of the capacitance-to-voltage converter at the end of ck1."""
 
 import argparse
-import os
-import pathlib
 import sys
 
 import numpy as np
 
 from measure.capacitor import ramp_capacitance
 from measure.edges import crossings
-from measure.wave import MeasureError, figure, load
+from measure.wave import MeasureError, add_record_arguments, load, print_figures, record_inputs
 
 CF_UNITS = 20
 CX_LOW = 8e-12
@@ -60,23 +58,14 @@ BENCHES = {
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("record", nargs="?")
-    parser.add_argument("--vddd", type=float, default=None)
+    add_record_arguments(parser)
     args = parser.parse_args(argv)
     function, name, vectors = BENCHES[args.bench]
-    try:
-        record = args.record or pathlib.Path(os.environ["SIGNOFF_DIR"]) / name
-        vddd = args.vddd if args.vddd is not None else float(os.environ["SIGNOFF_VDDD"])
-    except KeyError as missing:
-        print(f"measure.cvc: {missing} is not set and no value was given", file=sys.stderr)
+    inputs = record_inputs("measure.cvc", args, name)
+    if inputs is None:
         return 2
-    try:
-        for key, value in function(load(record, vectors), vddd).items():
-            figure(key, value)
-    except MeasureError as error:
-        print(f"measure.cvc: {error}", file=sys.stderr)
-        return 1
-    return 0
+    record, supplies = inputs
+    return print_figures("measure.cvc", lambda: function(load(record, vectors), **supplies))
 
 
 if __name__ == "__main__":

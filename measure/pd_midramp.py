@@ -4,15 +4,13 @@ Reads pd_midramp.txt and prints its figures, then one line a check; exits 1 if a
 """
 
 import argparse
-import os
-import pathlib
 import sys
 
 import numpy as np
 
 from measure.converter import RESET_SLOTS, SLOTS, ramp_cycles
 from measure.edges import clock_slot, crossings
-from measure.wave import MeasureError, figure, load
+from measure.wave import MeasureError, add_record_arguments, load, print_figures, record_inputs
 
 # FOUT is judged once its fall into power-down is over, against a tenth of VDDD
 ASLEEP_SETTLE = 100e-9
@@ -101,23 +99,19 @@ def measure(waves, vdd, vddd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", nargs="?")
-    parser.add_argument("--vdd", type=float, default=None)
-    parser.add_argument("--vddd", type=float, default=None)
-    args = parser.parse_args(argv)
-    try:
-        record = args.record or pathlib.Path(os.environ["SIGNOFF_DIR"]) / "pd_midramp.txt"
-        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-        vddd = args.vddd if args.vddd is not None else float(os.environ["SIGNOFF_VDDD"])
-    except KeyError as missing:
-        print(f"measure.pd_midramp: {missing} is not set and no value was given", file=sys.stderr)
+    add_record_arguments(parser, ("vdd", "vddd"))
+    inputs = record_inputs("measure.pd_midramp", parser.parse_args(argv), "pd_midramp.txt", ("vdd", "vddd"))
+    if inputs is None:
         return 2
-    try:
-        figures, checks = measure(load(record, VECTORS), vdd, vddd)
-        for name, value in figures.items():
-            figure(name, value)
-    except MeasureError as error:
-        print(f"measure.pd_midramp: {error}", file=sys.stderr)
+    record, supplies = inputs
+    checks = {}
+
+    def compute():
+        figures, found = measure(load(record, VECTORS), **supplies)
+        checks.update(found)
+        return figures
+
+    if print_figures("measure.pd_midramp", compute):
         return 1
     for name, passed in checks.items():
         print(f"{'pass' if passed else 'FAIL'}: {name}")

@@ -1,14 +1,11 @@
 """Supply current of the converter in power-down, VDDA plus VDDD, once the header is off and the supplies have settled."""
 
-import argparse
-import os
-import pathlib
 import sys
 
 import numpy as np
 
 from measure.edges import crossings, window_mean
-from measure.wave import MeasureError, figure, load
+from measure.wave import MeasureError, load, record_main
 
 WINDOW = 1e-6
 SETTLE = 1.5e-6
@@ -66,23 +63,7 @@ def measure(waves, vddd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", nargs="?")
-    parser.add_argument("--vddd", type=float, default=None)
-    args = parser.parse_args(argv)
-    try:
-        record = args.record or pathlib.Path(os.environ["SIGNOFF_DIR"]) / "powerdown.txt"
-        vddd = args.vddd if args.vddd is not None else float(os.environ["SIGNOFF_VDDD"])
-    except KeyError as missing:
-        print(f"measure.powerdown: {missing} is not set and no value was given", file=sys.stderr)
-        return 2
-    try:
-        for key, value in measure(load(record, VECTORS), vddd).items():
-            figure(key, value)
-    except MeasureError as error:
-        print(f"measure.powerdown: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return record_main("measure.powerdown", __doc__, "powerdown.txt", lambda record, vddd: measure(load(record, VECTORS), vddd), argv)
 
 
 if __name__ == "__main__":

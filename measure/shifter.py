@@ -1,13 +1,12 @@
 """Delay, skew, edges and supply current of the level shifter into its switch-gate load."""
 
-import os
 import pathlib
 import sys
 
 import numpy as np
 
 from measure.edges import crossings, first_crossing, window_mean
-from measure.wave import MeasureError, figure, load
+from measure.wave import MeasureError, load, print_figures, run_folder
 
 WAVE_FILE = "level_shifter.txt"
 VECTORS = ["v(in)", "v(out)", "v(out_b)", "v(vdda)", "v(vddd)", "i(vvdda)", "i(vvddd)"]
@@ -83,16 +82,7 @@ def measure(folder):
 
 
 def main():
-    try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR must be set")
-        for name, value in measure(folder).items():
-            figure(name, value)
-    except MeasureError as error:
-        print(f"shifter: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return print_figures("shifter", lambda: measure(run_folder()))
 
 
 if __name__ == "__main__":

@@ -1,13 +1,12 @@
 """Start-up time of the bias from a VDDA ramp and from power-down release."""
 
-import os
 import pathlib
 import sys
 
 import numpy as np
 
 from measure.edges import crossings, first_crossing, window_mean
-from measure.wave import MeasureError, figure, load
+from measure.wave import MeasureError, load, print_figures, run_folder
 
 WAVE_FILE = "bias_start.txt"
 DESIGN_FILE = "bias_design.txt"
@@ -161,19 +160,15 @@ def measure(folder):
 
 
 def main():
-    try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR must be set")
-        figures = measure(folder)
-        figure("start_us", figures["start_us"])
+    def compute():
+        figures = measure(run_folder())
+        printed = {"start_us": figures["start_us"]}
         for name in ("ramp_us", "release_us", "iout_ua", "design_ua", "idd_ua", "ipd_na"):
             if np.isfinite(figures[name]):
-                figure(name, figures[name])
-    except MeasureError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    return 0
+                printed[name] = figures[name]
+        return printed
+
+    return print_figures("startup", compute)
 
 
 if __name__ == "__main__":

@@ -7,13 +7,12 @@ less that VCR: positive when the ramp trips late and needs more steps.
 """
 
 import os
-import pathlib
 import sys
 
 import numpy as np
 
 from measure.edges import crossings
-from measure.wave import MeasureError, figure, load
+from measure.wave import MeasureError, load, print_figures, run_folder
 
 WAVE_FILE = "threshold.txt"
 VECTORS = ["time", "v(cmp)", "v(vcrs)", "v(vr1s)", "v(vcs)", "v(trip)"]
@@ -74,25 +73,19 @@ def measure(waves, transfers, vdda, vddd):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    try:
+
+    def compute():
         if len(argv) != 1 or not argv[0].isdigit() or int(argv[0]) < 1:
             raise MeasureError("usage: python3 -m measure.threshold TRANSFERS")
-        transfers = int(argv[0])
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR must be set")
+        folder = run_folder()
         try:
             vdda = float(os.environ["SIGNOFF_VDD"])
             vddd = float(os.environ["SIGNOFF_VDDD"])
         except KeyError as missing:
             raise MeasureError(f"{missing} is not set") from None
-        waves = load(pathlib.Path(folder) / WAVE_FILE, VECTORS)
-        for name, value in measure(waves, transfers, vdda, vddd).items():
-            figure(name, value)
-    except MeasureError as error:
-        print(f"threshold: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return measure(load(folder / WAVE_FILE, VECTORS), int(argv[0]), vdda, vddd)
+
+    return print_figures("threshold", compute)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,10 @@
 """Reading of ngspice wrdata files and the checks every measurement shares."""
 
+import argparse
 import math
+import os
 import pathlib
+import sys
 
 import numpy as np
 
@@ -65,3 +68,58 @@ def figure(name, value):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name}: no finite value")
     print(f"{name} = {value:.6g}")
+
+
+def add_record_arguments(parser, supplies=("vddd",)):
+    """The optional record path and one --SUPPLY option a supply, each in volts."""
+    parser.add_argument("record", nargs="?")
+    for supply in supplies:
+        parser.add_argument(f"--{supply}", type=float, default=None)
+
+
+def record_inputs(tool, args, name, supplies=("vddd",)):
+    """The record's path and the supplies: what was given, else signoff's run folder and settings.
+
+    Returns None, with the missing variable named on stderr, when neither gives a value."""
+    try:
+        record = args.record or pathlib.Path(os.environ["SIGNOFF_DIR"]) / name
+        values = {}
+        for supply in supplies:
+            given = getattr(args, supply)
+            values[supply] = given if given is not None else float(os.environ[f"SIGNOFF_{supply.upper()}"])
+    except KeyError as missing:
+        print(f"{tool}: {missing} is not set and no value was given", file=sys.stderr)
+        return None
+    return record, values
+
+
+def run_folder():
+    """The run folder that signoff gives in SIGNOFF_DIR."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR must be set")
+    return pathlib.Path(folder)
+
+
+def print_figures(tool, compute):
+    """Print the figures that compute() returns: 0, or 1 with the reason on stderr."""
+    try:
+        for name, value in compute().items():
+            figure(name, value)
+    except MeasureError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def record_main(tool, description, name, compute, argv, supplies=("vddd",)):
+    """Main of a measurement that reads one record: prints compute(record, supplies...)'s figures.
+
+    Exits 2 when a value is missing, 1 when the record cannot give a figure, else 0."""
+    parser = argparse.ArgumentParser(description=description)
+    add_record_arguments(parser, supplies)
+    inputs = record_inputs(tool, parser.parse_args(argv), name, supplies)
+    if inputs is None:
+        return 2
+    record, values = inputs
+    return print_figures(tool, lambda: compute(record, **values))
