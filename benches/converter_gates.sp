@@ -12,8 +12,13 @@ sorvane converter at Cx = 24 pF with the control logic as transistors
 * stops at the logic's inputs at slow'); KLU takes the same steps as the default solver, about a
 * tenth faster (297 against 326 CPU s over the first 1.6 us at tt); rshunt gives every node 1 pS to
 * ground, as in the co-simulated benches (failure note 'Single stops of the co-simulated converter
-* benches at logic edges'), and adds under 20 nA to the supply current
-.options method=gear chgtol=1e-17 klu rshunt=1e12
+* benches at logic edges'), and adds under 20 nA to the supply current; cshunt gives every node 1 fF
+* to ground, a stand-in for the wiring that no node of a chip lacks, without which the slow process
+* stopped at a clock edge with a too-small time step (failure note 'Time-step stops at the logic's
+* inputs at slow'); trtol 10 in place of 7 took a tenth less CPU time on a cut deck, and the six runs
+* gave the same figures within 0.5 uA of supply current (failure note 'Transistor-level control
+* logic in ngspice')
+.options method=gear chgtol=1e-17 klu rshunt=1e12 cshunt=1e-15 trtol=10
 
 .csparam fout_half={vddd/2}
 .tran 1n 7.9u 0 5n

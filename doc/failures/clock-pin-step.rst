@@ -10,8 +10,8 @@ to their second trip. In the sign-off run (run sorvane) it stopped at
 2.75 us on VR1 at the slow corner (ss, 3.0 V, 1.08 V, -40 C), and at 1.63 us
 on the internal node of the buffer cell that drives CLK at the slow process
 with 3.3 V and 27 C, where the supply_current row is judged. Both stops lie
-before the first trip, so the wake and supply_current rows have no value with
-the slow process. They stand in ``signoff/pending``.
+before the first trip, so the wake and supply_current rows had no value with
+the slow process, and stood in ``signoff/pending`` until the fix below.
 
 An earlier converter_24p with the logic as transistors had stopped at slow on
 CLK at 1.75 us (run dev3-converter_24p-slow, failure note 'Whole-converter
@@ -20,7 +20,9 @@ testbench start').
 Cause
 -----
 
-Not found. Every stop comes within a nanosecond of a CLK edge, when the
+Most likely nodes with little or no capacitance of their own: attempt 7,
+which gives every node 1 fF to ground, removed every stop. Which nodes they
+were was not traced. Every stop comes within a nanosecond of a CLK edge, when the
 clock tree and every flip-flop of the logic switch at once. ngspice names the
 node whose voltage failed to settle last, and that node moves with every
 change of the deck: CLK, the clock driver's internal node, VR1, VCR. Newton
@@ -60,15 +62,36 @@ ran outside the project's run folders.
    microsecond against 240, which
    would put a whole converter_gates run near 50 CPU minutes against the aim
    of 30.
+7. cshunt = 1e-15, which gives every node of the deck 1 fF to ground: the
+   deck that stopped at 1.63 us ran to the end of its cut at 1.9 us, in
+   508 CPU s; with cshunt = 1e-16 the same, in 518 CPU s; the slow corner's
+   deck, which stopped at 2.75 us, ran to the end of its cut at 3.0 us with
+   1 fF. With 1 fF and chgtol raised to 1e-16 or 1e-15 C, to win back run
+   time, the deck of 1.63 us stopped at 0.38 and 0.31 us on the clock
+   driver's node, so the charge tolerance stays at 1e-17 C.
 
-Where it stands
----------------
+Fix
+---
 
-The testbench keeps the kit-cell drivers (a chip's CLK, RST_N and PD come
-from its logic, not from an ideal source through a resistor), on their own
-supply ramped with VDDD so that the macro's VDDD current holds none of
-theirs, and abstol at its default, which let tt and fast and every powerdown
-run through. The power control keeps 50 fF on each pin as the estimated
-routing to its receivers until the layout's extraction replaces it. The slow
-process of converter_gates stays open; trtol = 1 is the one setting seen to
-pass the stop, and its cost is the reason it is not taken.
+converter_gates gives every node 1 fF to ground (``cshunt=1e-15``). No node
+of a chip is without wiring, and 1 fF is about the capacitance of a few
+micrometres of metal wire. The six runs of the bench then ran to their
+second trip (run converter_gates-cshunt, 1726 to 1842 s of wall time each,
+with the machine's eight cores shared by up to twelve runs):
+
+=====================  =========  ========  =========
+point                  wake (us)  idd (mA)  n_error
+=====================  =========  ========  =========
+tt                     4.990      1.243     +0.472
+slow                   4.994      0.875     +0.297
+fast                   4.488      1.915     -0.357
+tt, 27 C, 3.3 V        4.990      1.243     +0.472
+ss, 27 C, 3.3 V        4.992      1.105     +0.296
+ff, 27 C, 3.3 V        4.488      1.426     -0.357
+=====================  =========  ========  =========
+
+At tt the figures are those of the run without it (the sign-off run of
+2026-12-24: 4.99 us, 1.241 mA, +0.476), so the 1 fF moves the supply current
+by 2 uA. The next sign-off run (run sorvane) gave the figures of the table.
+The bench later took trtol = 10, with the same figures within 0.5 uA (failure
+note 'Transistor-level control logic in ngspice').

@@ -70,14 +70,39 @@ dev2-converter_24p-tt, dev-converter_12p-fast, dev-converter_24p-fast).
 The testbenches with the logic as transistors later left abstol at its
 default of 1 pA, with which a deck at slow ran past a stop that it met at
 1e-14 A; chgtol, which sets the time step on the cells' charges, stays at
-1e-17 C. The slow process still stops converter_gates (failure note
-'Time-step stops at the logic's inputs at slow').
+1e-17 C. converter_gates stopped at the slow process until every node was
+given 1 fF to ground (failure note 'Time-step stops at the logic's inputs at
+slow'); with 1 fF, chgtol = 1e-16 and 1e-15 C still stopped it.
 
-Still open: the cost. Gear takes about twice the steps of trapezoidal
+The cost. Gear takes about twice the steps of trapezoidal
 integration, about 6000 steps a microsecond at 60 ms a step, so a
-whole-converter run takes 30 to 46 CPU minutes (converter_12p at tt 2744 s),
+whole-converter run took 30 to 46 CPU minutes (converter_12p at tt 2744 s),
 against the 10 minutes aimed at. KLU was slower than the default sparse solver
 on the first 1.2 us. The 990 lv transistors of the control logic are about
 four fifths of the devices. The one stop seen with Gear, at CLK after 1.75 us
 of converter_24p at slow, came with the ramped start of the note on the
-testbench start.
+testbench start. The step-count benches later co-simulated the RTL (note
+'Co-simulated control logic'), and only converter_gates and powerdown keep
+the logic as transistors.
+
+converter_gates, which runs from power-down through the wake wait to the
+second trip, about 6.5 us, took 1304 to 1935 s a run in the sign-off run
+(run sorvane, eight runs sharing the eight cores), 167 of the run's 270 CPU
+minutes, and over the 30 CPU-minute aim with the slow process. Tried on a cut
+deck at the slow process with 3.3 V and 27 C, to 1.9 us, with 1 fF a node and
+four other runs on the machine (478 CPU s):
+
+* reltol = 2e-3: 368 CPU s; the whole bench then stopped at tt and at slow
+  at 0.30 and 0.31 us, just after PD release (run converter_gates-reltol2m).
+* reltol = 2e-3 with trtol = 10, and reltol = 5e-3: stopped at 0.33 us and
+  0.02 us.
+* Gear of order 3 and 4 (maxord): 480 and 479 CPU s, no gain.
+* Trapezoidal integration with 1 fF a node: stopped at 0.31 us.
+* trtol = 10 in place of 7: 430 CPU s. The whole bench ran at all six points
+  in 140 CPU minutes, 1154 to 1602 s a run with six runs on the eight cores,
+  with wake and n_error as before and the supply current within 0.5 uA (run
+  converter_gates-trtol10). The bench keeps it.
+
+The bench therefore stays near 25 CPU minutes a run, six runs in each
+sign-off run, the typical one twice because the supply_current row's point is
+the typical corner itself.

@@ -41,9 +41,9 @@ runs from VDDD (1.08 to 1.32 V) on the kit's sg13g2 standard cells.
 
 ## Results
 
-Figures of the sign-off run `signoff run signoff/sorvane.toml` of 2026-12-24
-(run sorvane, folder `build/signoff/sorvane`; SIGNOFF OPEN, 228 CPU minutes,
-49 minutes on 8 cores shared with other runs). The op-amp, cvc_switch and
+Figures of the sign-off run `signoff run signoff/sorvane.toml` of 2026-12-25
+(run sorvane, folder `build/signoff/sorvane`; SIGNOFF OPEN, 270 CPU minutes,
+40 minutes on 8 cores). The op-amp, cvc_switch and
 cvc_caps are simulated from their extracted layout (`make extracted`); every
 other block from its schematic. signoff's table marks rows of this
 configuration, which is of kind models, as met "on the schematic" all the
@@ -55,8 +55,8 @@ low ones.
 |---|---|---|---|---|
 | function_typical_12p, steps_12p (n_error at 12 pF) | -1 to 1 | +0.443 (N = 4, N_ratio 3.557, F = 250 kHz) | -0.044 (N = 4, N_ratio 4.044) | -0.101 (N = 3, N_ratio 3.101) |
 | function_typical_24p, steps_24p (n_error at 24 pF) | -1 to 1 | +0.476 (N = 2, N_ratio 1.524, F = 500 kHz) | +0.300 (N = 2, N_ratio 1.700) | -0.354 (N = 1, N_ratio 1.354) |
-| wake (converter_gates) | at most 10 us | 4.99 us | **no value: the run stops at 2.75 us** | 4.49 us |
-| supply_current (converter_gates, 3.3 V, 27 C) | at most 2.4 mA | 1.241 mA | **no value: the run stops at 1.63 us** | 1.425 mA |
+| wake (converter_gates, run converter_gates-trtol10) | at most 10 us | 4.99 us | 4.99 us | 4.49 us |
+| supply_current (converter_gates, 3.3 V, 27 C, run converter_gates-trtol10) | at most 2.4 mA | 1.242 mA | 1.105 mA | 1.427 mA |
 | powerdown_current (125 C, CLK running) | at most 1 uA | 0.191 uA | 0.064 uA | 0.732 uA |
 | cvc_offset (30 samples a corner) | -6 to 6 mV | -0.81 to -0.74 mV | -1.05 to -0.90 mV | -0.49 to -0.39 mV |
 | cvc_slope | -2 to 2 % | -0.276 % | -0.445 % | -0.378 % |
@@ -66,17 +66,20 @@ low ones.
 | stability (least loop margin) | at least 55 deg | 79.2 deg | 83.7 deg | 73.3 deg |
 | startup | at most 4 us | 1.34 us | 1.54 us | 1.16 us |
 | threshold_error (project row, 30 samples a corner) | -35 to 35 mV | -15.0 to -3.0 mV | -11.0 to +1.0 mV | -17.0 to -5.0 mV |
-| gates_count (project row, converter_gates n_error) | -1 to 1 | +0.476 (N = 2, 2, as the RTL) | | |
+| gates_count (project row, converter_gates n_error, run converter_gates-trtol10) | -1 to 1 | +0.472 (N = 2, 2, as the RTL) | | |
 | model_step_*, logic_bench, logic_reset, flow_* | | not built yet | | |
 
 The step counts come from converter_12p and converter_24p, which co-simulate
 the RTL with kit cells at its boundary (note 'Co-simulated control logic'); wake,
 supply_current and gates_count from converter_gates, with the synthesised
-logic as transistors. converter_gates stops with a too-small time step with
-the slow process, before its first trip, so wake and supply_current have no
-value there (failure note 'Time-step stops at the logic's inputs at slow'); the co-simulated converter_24p
-wakes in 4.99 us and draws 0.866 mA at slow. Both rows stand in
-`signoff/pending`.
+logic as transistors. converter_gates gives every node 1 fF to ground, without
+which it stopped with a too-small time step at the slow process (failure note
+'Time-step stops at the logic's inputs at slow'), and runs with trtol = 10,
+which cut its run time by about a tenth. Its three rows above come from the
+bench as committed, run alone at its six points (`signoff sim
+signoff/sorvane.toml converter_gates`, run converter_gates-trtol10); run sorvane,
+made with trtol = 7, gave the same wake times and counts and supply currents
+within 0.5 uA (1.243, 1.105 and 1.426 mA).
 
 The drawn CVC core is judged on its own by `signoff run signoff/cvc_core.toml`
 (DRC, LVS and the op-amp and CVC rows on the extracted netlists; run
@@ -95,17 +98,26 @@ of ck1 and ck2, FOUT low in power-down, the first ramp after wake a full
 schematic: op-amp bandwidth at least 21.5 MHz, start-up 0.97 to 1.48 us,
 steps_12p -0.101 to -0.047 and steps_24p -0.354 to +0.299).
 
-`bash .ci/run` on a fresh clone of commit a6e0f11 with an empty HOME (the CI
-run of a6e0f11) gave the same figures, SIGNOFF OPEN for sorvane and SIGNOFF
-PASS for cvc_core, in 33 minutes on 8 cores and 191 CPU minutes. Its longest
-single runs were converter_gates at tt (1286 s), powerdown (342 to 359 s) and
-converter_12p (143 to 173 s), each within its CPU aim of 30, 10 and 3 minutes.
-The two slow converter_gates runs end at their stops after 629 and 339 s;
-run through, they would add an estimated 35 CPU minutes, at the 250 CPU s a
-simulated microsecond that cut decks at slow took.
+Run time. Run sorvane took 270 CPU minutes and 40 minutes on 8 cores, with
+eight single-thread runs sharing the eight cores, so each run's wall time
+bounds its CPU time from above; the CPU time of single runs was not recorded.
+In wall time: converter_24p took 124 to 153 s, within the aim of 3 CPU
+minutes, and converter_12p 184 to 211 s, over it (143 to 173 s with the same
+deck in the CI run of commit ad9a2b2); powerdown 414 to 433 s, within 10; and
+converter_gates 1304 to 1935 s, over its aim of 30 with the slow process. With
+trtol = 10 the six converter_gates runs took 140 CPU minutes together and
+1154 to 1602 s each (run converter_gates-trtol10), so a sign-off run now
+comes to an estimated 243 CPU minutes (270, less 167 and plus 140). `make
+test`, which adds the tests and the cvc_core run, therefore misses the
+guidance of 200 CPU minutes in all. Where
+the time goes: converter_gates, its typical run twice because the
+supply_current row's point (3.3 V, 27 C, 1.2 V) is the typical corner itself;
+the 90 cvc_offset samples (38 minutes) and the 90 threshold_12p samples (24
+minutes). What was tried to shorten converter_gates is in the failure note
+'Transistor-level control logic in ngspice'.
 
-Open: the slow process of converter_gates, and the model, logic bench, reset
-test and flow. Each stands in `signoff/pending` with its reason.
+Open: the model, logic bench, reset test and flow. Each stands in
+`signoff/pending` with its reason.
 
 ## Commands
 
