@@ -37,3 +37,12 @@ and the third ramp is no longer recorded. The .tran end stays as the bound
 for a ramp that needs more steps, so a legal N = 5 at slow 12 pF still gives
 two edges. Integration stays Gear. converter_12p at tt then took 161 CPU s
 with the same figures (converter_12p-tt-stop).
+
+Later, converter_12p at slow took 219 CPU s alone on the idle machine (run
+converter_12p-slow-cputime), over the 3 CPU minutes, and 151 to 182 s of wall
+time at the three corners in the CI run of commit 50bb6b9. trtol = 10, which
+shortened converter_gates by a tenth, changes nothing here: ngspice holds
+trtol at 7 when XSPICE devices are in the deck (it says so in the log), and
+the six step-count runs took 1110 against 1103 CPU s with the same figures
+(runs converter-trtol10 and converter-trtol7). converter_12p at slow stays
+over its aim.

@@ -98,23 +98,25 @@ of ck1 and ck2, FOUT low in power-down, the first ramp after wake a full
 schematic: op-amp bandwidth at least 21.5 MHz, start-up 0.97 to 1.48 us,
 steps_12p -0.101 to -0.047 and steps_24p -0.354 to +0.299).
 
-Run time. Run sorvane took 270 CPU minutes and 40 minutes on 8 cores, with
-eight single-thread runs sharing the eight cores, so each run's wall time
-bounds its CPU time from above; the CPU time of single runs was not recorded.
-In wall time: converter_24p took 124 to 153 s, within the aim of 3 CPU
-minutes, and converter_12p 184 to 211 s, over it (143 to 173 s with the same
-deck in the CI run of commit ad9a2b2); powerdown 414 to 433 s, within 10; and
-converter_gates 1304 to 1935 s, over its aim of 30 with the slow process. With
-trtol = 10 the six converter_gates runs took 140 CPU minutes together and
-1154 to 1602 s each (run converter_gates-trtol10), so a sign-off run now
-comes to an estimated 243 CPU minutes (270, less 167 and plus 140). `make
-test`, which adds the tests and the cvc_core run, therefore misses the
-guidance of 200 CPU minutes in all. Where
-the time goes: converter_gates, its typical run twice because the
+Run time. `bash .ci/run` on a fresh clone of commit 50bb6b9 with an empty
+HOME (the CI run of 50bb6b9) passed in 37.4 minutes on 8 cores and 241 CPU
+minutes, with SIGNOFF OPEN for sorvane, SIGNOFF PASS for cvc_core and every
+figure as in the table above. Eight single-thread runs shared the eight cores,
+so each run's wall time bounds its CPU time from above. In wall time:
+converter_24p took 114 to 137 s, within the aim of 3 CPU minutes, and
+converter_12p 151 to 182 s. converter_12p at slow, run alone afterwards on the
+idle machine, took 219 CPU s (run converter_12p-slow-cputime), so it misses
+that aim by about a fifth; its deck runs 9.5 us, the wake and two ramps of four
+cycles, at about 23 CPU s a simulated microsecond. powerdown took 372 to 398
+s, within 10 minutes, and converter_gates 1122 to 1615 s, within 30. `make
+test` so meets its 40 minutes on 8 cores and misses the guidance of 200 CPU
+minutes in all by 41. Where the time goes: the
+six converter_gates runs, 139 minutes, the typical one twice because the
 supply_current row's point (3.3 V, 27 C, 1.2 V) is the typical corner itself;
-the 90 cvc_offset samples (38 minutes) and the 90 threshold_12p samples (24
-minutes). What was tried to shorten converter_gates is in the failure note
-'Transistor-level control logic in ngspice'.
+the 90 cvc_offset samples (33 minutes) and the 90 threshold_12p samples (24
+minutes). Run sorvane, made before converter_gates took trtol = 10, took 270
+CPU minutes and 40 minutes. What was tried to shorten converter_gates is in
+the failure note 'Transistor-level control logic in ngspice'.
 
 Open: the model, logic bench, reset test and flow. Each stands in
 `signoff/pending` with its reason.
