@@ -3,9 +3,11 @@
 * so the power control and level shifters see real gate inputs and real edges
 * the delays are those of the note 'Co-simulated control logic'
 
-* xspice devices cut trtol to 1 for the whole circuit; restore it before the bench's own control block
+* xspice devices cut trtol to 1 for the whole circuit, so it is set here before the bench's own control
+* block; 20 in place of the default 7 took a third less CPU time with the same counts, wake times and
+* supply currents at every corner (note 'Run time of the co-simulated converter benches')
 .control
-set xtrtol=7
+set xtrtol=20
 .endc
 
 .subckt sorvane_ctrl CLK RST_N PD TRIP ck1 ck2 ck2a int_rst hx cmp_clk bias_pd FOUT pd_ack ready VDDD VSS

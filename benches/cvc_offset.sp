@@ -10,7 +10,7 @@ XSNS cx_drv cx_sns sensor gap_um=0.73783
 CPAR cx_sns 0 5p
 XCVC vdda 0 vddd vr1 vr2 ck1 ck2 ck2a rst hx pd cx_drv cx_sns vc cvc_path
 
-* the fourth ck1 ends at 1.888 us and is sampled; the run ends 60 ns later, before a fifth begins
+* the second ck1 ends at 1.888 us and is sampled; the run ends 60 ns later, before a third begins
 .tran 1n 1.95u 0 5n
 .control
 save v(ck1) v(vc) v(vr1)

@@ -14,7 +14,7 @@ XSNS24 drv24 sns24 sensor gap_um=0.368915
 CPAR24 sns24 0 5p
 XCVC24 vdda 0 vddd vr1 vr2 ck1 ck2 ck2a rst hx pd drv24 sns24 vc24 cvc_path
 
-* the fourth ck1 ends at 1.888 us and is sampled; the run ends 60 ns later, before a fifth begins
+* the second ck1 ends at 1.888 us and is sampled; the run ends 60 ns later, before a third begins
 .tran 1n 1.95u 0 5n
 .control
 save v(ck1) v(vc8) v(vc24) v(vr1s) v(vr2s) v(unit_top) i(vunit)

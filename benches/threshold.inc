@@ -1,10 +1,12 @@
 * integrator and comparator of one ramp, shared by the threshold benches
 * The integrator takes {transfers} steps from VC, sized so that the capacitor ratio puts the ideal
-* ramp exactly at 2.1 V, and then holds while VCR falls past the held output at 2 mV a decision.
-* The trip level of the ramp so carries op-amp B's offset, C1's switch charge, the integrator's
-* gain error and the comparator's offset together.
+* ramp exactly at 2.1 V, and then holds while VCR is searched for the level at which the comparator
+* trips. The trip level of the ramp so carries op-amp B's offset, C1's switch charge, the
+* integrator's gain error and the comparator's offset together.
 .param hold_time={300n + (transfers + 1) * 500n}
 .param sweep_start={hold_time + 100n}
+.csparam sweep_start={sweep_start}
+.csparam trip_half={vddd/2}
 
 * supplies
 vvdda vdda 0 {vdd}
@@ -15,7 +17,8 @@ vr1s vr1s 0 1.6
 rvr1 vr1s vr1 50
 vcs vcs 0 {1.6 + 0.5 * 16 / (5 + 10 * transfers)}
 rvc vcs vc 50
-vcrs vcrs 0 pwl(0 2.136 {sweep_start} 2.136 {sweep_start + 36 * 62.5n} 2.064)
+* VCR starts in the middle of its search, and the control block below steps it
+vcrs vcrs 0 2.1
 rvcr vcrs vcr 50
 
 * pad and wire capacitance of the reference pins
@@ -42,9 +45,9 @@ xck1 CK1 CK1_B phase delay=300n count={transfers + 1} hold={hold_time}
 xck2 CK2 CK2_B phase delay=550n count={transfers + 1}
 xhx HX HX_B phase delay=1.05u hold={hold_time}
 xrst RST_B RST phase delay=987.5n width=10u period=20u
-vcmp cmps 0 pulse(0 {vdd} {sweep_start} 2n 2n 29.25n 62.5n 36)
+vcmp cmps 0 pulse(0 {vdd} {sweep_start} 2n 2n 29.25n 125n 9)
 rcmp cmps CMP 100
-vcmpb cmpbs 0 pulse({vdd} 0 {sweep_start} 2n 2n 29.25n 62.5n 36)
+vcmpb cmpbs 0 pulse({vdd} 0 {sweep_start} 2n 2n 29.25n 125n 9)
 rcmpb cmpbs CMP_B 100
 vclr clr 0 0
 vclrb clrb 0 {vdd}
@@ -65,6 +68,42 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(cmp) v(vcrs) v(vr1s) v(vcs) v(trip) v(vo)
-run
+
+* successive approximation of VCR over 2.064 to 2.136 V, seven decisions 125 ns apart, and two
+* checks 2 mV outside the last bracket, which a wrong decision earlier in the search would fail
+* TRIP is read 60 ns after each decision, with the latch settled, and VCR then steps to the next
+* level through its 50 ohm
+let low = 2.064
+let high = 2.136
+let level = (low + high) / 2
+let decision = 0
+while decision < 9
+  let read = sweep_start + decision * 125e-9 + 60e-9
+  stop when time > $&read
+  if decision eq 0
+    run
+  else
+    resume
+  end
+  delete all
+  if decision < 7
+    if v(trip)[length(time) - 1] > trip_half
+      let low = level
+    else
+      let high = level
+    end
+  end
+  let decision = decision + 1
+  if decision < 7
+    let level = (low + high) / 2
+  else
+    if decision eq 7
+      let level = high + 2e-3
+    else
+      let level = low - 2e-3
+    end
+  end
+  alter vcrs dc = $&level
+end
 wrdata threshold.txt v(cmp) v(vcrs) v(vr1s) v(vcs) v(trip) v(vo)
 .endc

@@ -99,9 +99,11 @@ Simulator settings
 ------------------
 
 ngspice cuts trtol to 1 for the whole circuit once any XSPICE device is
-present. ``benches/ctrl_cosim.inc`` sets ``xtrtol=7`` in a control block ahead
-of the testbench's own, which restores the default. The testbenches integrate
-with Gear at the default tolerances and a 5 ns maximum step, because
+present. ``benches/ctrl_cosim.inc`` sets ``xtrtol=20`` in a control block ahead
+of the testbench's own. The default of 7 gave the same counts, wake times and
+supply currents at a third more CPU time (see the failure note on the run time
+of the co-simulated converter benches). The testbenches integrate
+with Gear at the default reltol, abstol and chgtol and a 5 ns maximum step, because
 trapezoidal integration and longer steps stopped them (see the failure note on
 time-step stops of the co-simulated converter benches). Gear with reltol 1e-4
 also ran, at 2.4 times the CPU time. The option rshunt = 1e12 gives every node 1 pS to

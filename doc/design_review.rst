@@ -114,7 +114,9 @@ built, is named as such and stands in the pending list.
        supplies with RST_N low and PD high, with no node set.
      - steps_12p and steps_24p rows at every corner; make
        converter-robustness (two elements reordered, references through
-       1 kohm), recorded in the note on the co-simulated logic.
+       1 kohm), recorded in the note on the co-simulated logic; the run time
+       of each bench in the failure notes 'Run time of the co-simulated
+       converter benches' and 'CPU time of the test run'.
    * - R2
      - blocking
      - Clamps on the level-shifter input nets share each net with an output of

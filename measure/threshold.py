@@ -1,8 +1,8 @@
 """Ramp level at which the comparator trips, against VCR, from the threshold bench.
 
-The integrator holds its last step while VCR falls through the held level, one comparator
-decision a step. The trip VCR is taken halfway between the last decision that stayed low and
-the first that went high, and the figure is the ideal ramp level, from the capacitor ratio,
+The integrator holds its last step while the bench searches VCR by successive approximation, one
+comparator decision a level. The trip VCR is taken halfway between the highest level that tripped
+and the lowest that did not, and the figure is the ideal ramp level, from the capacitor ratio,
 less that VCR: positive when the ramp trips late and needs more steps.
 """
 
@@ -22,9 +22,11 @@ C1_UNITS = 10
 C1H_UNITS = 5
 C2_UNITS = 16
 
-# TRIP is read this long before the next decision, when the latch has long settled
-READ_BEFORE_S = 5e-9
-MIN_DECISIONS = 10
+# TRIP is read this long after each decision, when the latch has settled and before VCR moves on
+READ_AFTER_S = 55e-9
+MIN_DECISIONS = 6
+# the widest bracket between a level that tripped and one that did not, the old ramp's 2 mV step
+MAX_BRACKET_V = 2e-3
 
 
 def ideal_level(vr1, vc, transfers):
@@ -32,26 +34,26 @@ def ideal_level(vr1, vc, transfers):
 
 
 def trip_reference(time, clock, reference, trip, vdda, vddd):
-    """VCR halfway between the last low and the first high decision of a falling VCR."""
+    """VCR halfway between the highest level that tripped and the lowest that did not."""
     decisions = crossings(time, clock, vdda / 2, "rise")
     if decisions.size < MIN_DECISIONS:
         raise MeasureError(f"only {decisions.size} comparator decisions in the record")
-    period = float(np.median(np.diff(decisions)))
-    levels = np.interp(decisions, time, reference)
-    if np.any(np.diff(levels) >= 0):
-        raise MeasureError("VCR does not fall from one decision to the next")
-    reads = decisions + period - READ_BEFORE_S
+    reads = decisions + READ_AFTER_S
     if reads[-1] > time[-1]:
         raise MeasureError("the record ends before the last decision can be read")
-    high = np.interp(reads, time, trip) > vddd / 2
-    if high[0]:
-        raise MeasureError("the comparator trips at the first decision, so the sweep starts too low")
-    if not high[-1]:
-        raise MeasureError("the comparator never trips over the sweep")
-    first = int(np.argmax(high))
-    if not np.all(high[first:]):
-        raise MeasureError("the decisions are not monotonic over the sweep")
-    return float((levels[first - 1] + levels[first]) / 2), float(levels[first - 1] - levels[first])
+    levels = np.interp(decisions, time, reference)
+    tripped = np.interp(reads, time, trip) > vddd / 2
+    if not tripped.any():
+        raise MeasureError("the comparator trips at no level of the search, so the threshold lies above it")
+    if tripped.all():
+        raise MeasureError("the comparator trips at every level of the search, so the threshold lies below it")
+    below = float(levels[tripped].max())
+    above = float(levels[~tripped].min())
+    if below >= above:
+        raise MeasureError(f"the decisions are not monotonic in VCR: a trip at {below:.4f} V, none at {above:.4f} V")
+    if above - below > MAX_BRACKET_V:
+        raise MeasureError(f"the search ends with {(above - below) * 1e3:.3g} mV between its levels")
+    return (below + above) / 2, above - below
 
 
 def measure(waves, transfers, vdda, vddd):

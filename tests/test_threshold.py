@@ -15,15 +15,15 @@ def run(case, transfers=4):
 
 
 def test_early_trip_reads_negative():
-    # the trip VCR lies halfway between the decisions 2 mV apart around the true level
+    # seven halvings of 72 mV leave 0.5625 mV between the last levels around the true one
     figures = run("early_12p")
-    assert figures["error_mv"] == pytest.approx(-3.0, abs=1.01)
+    assert figures["error_mv"] == pytest.approx(-3.0, abs=0.29)
     assert figures["ideal_v"] == pytest.approx(2.1)
-    assert figures["resolution_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["resolution_mv"] == pytest.approx(0.5625, rel=1e-3)
 
 
 def test_late_trip_reads_positive():
-    assert run("late_24p", transfers=2)["error_mv"] == pytest.approx(5.0, abs=1.01)
+    assert run("late_24p", transfers=2)["error_mv"] == pytest.approx(5.0, abs=0.29)
 
 
 def test_transfer_count_sets_the_ideal_level():
@@ -32,12 +32,14 @@ def test_transfer_count_sets_the_ideal_level():
 
 
 @pytest.mark.parametrize("case, message", [
-    ("never", "never trips"),
-    ("at_once", "first decision"),
+    ("never", "trips at no level"),
+    ("at_once", "trips at every level"),
     ("bouncing", "not monotonic"),
-    ("rising_vcr", "does not fall"),
+    ("few", "only 5 comparator decisions"),
+    ("coarse", "mV between its levels"),
+    ("cut_short", "record ends before"),
 ])
-def test_undecided_sweeps_fail(case, message):
+def test_undecided_searches_fail(case, message):
     with pytest.raises(MeasureError, match=message):
         run(case)
 
@@ -58,7 +60,7 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
     assert threshold.main(["4"]) == 0
-    assert "error_mv = -2.9" in capsys.readouterr().out
+    assert "error_mv = -3.09" in capsys.readouterr().out
 
 
 def test_main_needs_the_transfer_count(tmp_path, monkeypatch, capsys):

@@ -38,11 +38,36 @@ for a ramp that needs more steps, so a legal N = 5 at slow 12 pF still gives
 two edges. Integration stays Gear. converter_12p at tt then took 161 CPU s
 with the same figures (converter_12p-tt-stop).
 
-Later, converter_12p at slow took 219 CPU s alone on the idle machine (run
-converter_12p-slow-cputime), over the 3 CPU minutes, and 151 to 182 s of wall
-time at the three corners in the CI run of commit 50bb6b9. trtol = 10, which
-shortened converter_gates by a tenth, changes nothing here: ngspice holds
-trtol at 7 when XSPICE devices are in the deck (it says so in the log), and
-the six step-count runs took 1110 against 1103 CPU s with the same figures
-(runs converter-trtol10 and converter-trtol7). converter_12p at slow stays
-over its aim.
+Later, converter_12p at slow took 219 CPU s in a sign-off run of the single
+bench (run converter_12p-slow-cputime), and 202 CPU s for its ngspice run
+alone on the idle machine, over the 3 CPU minutes. Setting trtol = 10 in the
+options changes nothing here, because ngspice holds trtol at the value of the
+xtrtol variable when XSPICE devices are in the deck (it says so in the log).
+The six step-count runs took 1110 against 1103 CPU s with the same figures
+(runs converter-trtol10 and converter-trtol7).
+
+Second fix
+----------
+
+``benches/ctrl_cosim.inc`` sets xtrtol itself. The deck of converter_12p at
+slow was run by ngspice alone in copies of its run folder, outside the
+project's run folders (runs converter_12p-slow-maxstep10, -xtrtol10,
+-xtrtol10-maxstep10 and -xtrtol20):
+
+==========================================  ========  ==================
+setting                                     CPU s     figures
+==========================================  ========  ==================
+xtrtol = 7, 5 ns maximum step (before)      202       N = 4, 4
+maximum step 10 ns                          196       the same
+xtrtol = 10                                 178       the same
+xtrtol = 10, maximum step 10 ns             165       the same
+xtrtol = 20                                 136       the same
+==========================================  ========  ==================
+
+"The same" is n_error, both counts and the wake time to within 0.1 ns, with
+the supply current within 0.01%. The benches take xtrtol = 20 and keep the 5 ns
+maximum step. Each of the six step-count runs then took 87 to 143 CPU s in
+all, the extraction of the three drawn cells included, with every count and
+wake time as before (runs converter_12p-tt-xtrtol20 and the five like it):
+n_error +0.443 / -0.044 / -0.101 at 12 pF and +0.476 / +0.300 / -0.354 at
+24 pF, tt / slow / fast.

@@ -41,9 +41,11 @@ runs from VDDD (1.08 to 1.32 V) on the kit's sg13g2 standard cells.
 
 ## Results
 
-Figures of the sign-off run `signoff run signoff/sorvane.toml` of 2026-12-25
-(run sorvane, folder `build/signoff/sorvane`; SIGNOFF OPEN, 270 CPU minutes,
-40 minutes on 8 cores). The op-amp, cvc_switch and
+Figures of the benches as committed, from the runs named in each row (folders
+under `build/signoff/`). Rows without a run name come from the sign-off run
+`signoff run signoff/sorvane.toml` of 2026-12-25 (run sorvane; SIGNOFF OPEN,
+270 CPU minutes, 40 minutes on 8 cores), whose benches for those rows are
+unchanged since. The op-amp, cvc_switch and
 cvc_caps are simulated from their extracted layout (`make extracted`); every
 other block from its schematic. signoff's table marks rows of this
 configuration, which is of kind models, as met "on the schematic" all the
@@ -53,19 +55,19 @@ low ones.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| function_typical_12p, steps_12p (n_error at 12 pF) | -1 to 1 | +0.443 (N = 4, N_ratio 3.557, F = 250 kHz) | -0.044 (N = 4, N_ratio 4.044) | -0.101 (N = 3, N_ratio 3.101) |
-| function_typical_24p, steps_24p (n_error at 24 pF) | -1 to 1 | +0.476 (N = 2, N_ratio 1.524, F = 500 kHz) | +0.300 (N = 2, N_ratio 1.700) | -0.354 (N = 1, N_ratio 1.354) |
+| function_typical_12p, steps_12p (n_error at 12 pF, runs converter_12p-tt-xtrtol20, -slow-, -fast-) | -1 to 1 | +0.443 (N = 4, N_ratio 3.557, F = 250 kHz) | -0.044 (N = 4, N_ratio 4.044) | -0.101 (N = 3, N_ratio 3.101) |
+| function_typical_24p, steps_24p (n_error at 24 pF, runs converter_24p-tt-xtrtol20, -slow-, -fast-) | -1 to 1 | +0.476 (N = 2, N_ratio 1.524, F = 500 kHz) | +0.300 (N = 2, N_ratio 1.700) | -0.354 (N = 1, N_ratio 1.354) |
 | wake (converter_gates, run converter_gates-trtol10) | at most 10 us | 4.99 us | 4.99 us | 4.49 us |
 | supply_current (converter_gates, 3.3 V, 27 C, run converter_gates-trtol10) | at most 2.4 mA | 1.242 mA | 1.105 mA | 1.427 mA |
-| powerdown_current (125 C, CLK running) | at most 1 uA | 0.191 uA | 0.064 uA | 0.732 uA |
-| cvc_offset (30 samples a corner) | -6 to 6 mV | -0.81 to -0.74 mV | -1.05 to -0.90 mV | -0.49 to -0.39 mV |
-| cvc_slope | -2 to 2 % | -0.276 % | -0.445 % | -0.378 % |
+| powerdown_current (125 C, CLK running, runs powerdown-tt-trtol10, -slow-, -fast-) | at most 1 uA | 0.191 uA | 0.064 uA | 0.732 uA |
+| cvc_offset (30 samples a corner, runs cvc_offset-tt-held-start, -slow-, -fast-) | -6 to 6 mV | -0.81 to -0.74 mV | -0.96 to -0.90 mV | -0.49 to -0.39 mV |
+| cvc_slope (runs cvc_slope-tt-held-start, -slow-, -fast-) | -2 to 2 % | -0.276 % | -0.431 % | -0.378 % |
 | opamp_gain | at least 69 dB | 85.5 dB | 85.1 dB | 84.4 dB |
 | opamp_ugbw | at least 17 MHz | 31.6 MHz | 37.9 MHz | 25.7 MHz |
 | opamp_pm | at least 55 deg | 68.3 deg | 70.5 deg | 62.5 deg |
 | stability (least loop margin) | at least 55 deg | 79.2 deg | 83.7 deg | 73.3 deg |
 | startup | at most 4 us | 1.34 us | 1.54 us | 1.16 us |
-| threshold_error (project row, 30 samples a corner) | -35 to 35 mV | -15.0 to -3.0 mV | -11.0 to +1.0 mV | -17.0 to -5.0 mV |
+| threshold_error (project row, 30 samples a corner, runs threshold_12p-tt-search, -slow-, -fast-) | -35 to 35 mV | -16.0 to -3.7 mV | -11.0 to +0.8 mV | -17.2 to -4.8 mV |
 | gates_count (project row, converter_gates n_error, run converter_gates-trtol10) | -1 to 1 | +0.472 (N = 2, 2, as the RTL) | | |
 | model_step_*, logic_bench, logic_reset, flow_* | | not built yet | | |
 
@@ -98,25 +100,29 @@ of ck1 and ck2, FOUT low in power-down, the first ramp after wake a full
 schematic: op-amp bandwidth at least 21.5 MHz, start-up 0.97 to 1.48 us,
 steps_12p -0.101 to -0.047 and steps_24p -0.354 to +0.299).
 
-Run time. `bash .ci/run` on a fresh clone of commit 50bb6b9 with an empty
-HOME (the CI run of 50bb6b9) passed in 37.4 minutes on 8 cores and 241 CPU
-minutes, with SIGNOFF OPEN for sorvane, SIGNOFF PASS for cvc_core and every
-figure as in the table above. Eight single-thread runs shared the eight cores,
-so each run's wall time bounds its CPU time from above. In wall time:
-converter_24p took 114 to 137 s, within the aim of 3 CPU minutes, and
-converter_12p 151 to 182 s. converter_12p at slow, run alone afterwards on the
-idle machine, took 219 CPU s (run converter_12p-slow-cputime), so it misses
-that aim by about a fifth; its deck runs 9.5 us, the wake and two ramps of four
-cycles, at about 23 CPU s a simulated microsecond. powerdown took 372 to 398
-s, within 10 minutes, and converter_gates 1122 to 1615 s, within 30. `make
-test` so meets its 40 minutes on 8 cores and misses the guidance of 200 CPU
-minutes in all by 41. Where the time goes: the
-six converter_gates runs, 139 minutes, the typical one twice because the
-supply_current row's point (3.3 V, 27 C, 1.2 V) is the typical corner itself;
-the 90 cvc_offset samples (33 minutes) and the 90 threshold_12p samples (24
-minutes). Run sorvane, made before converter_gates took trtol = 10, took 270
-CPU minutes and 40 minutes. What was tried to shorten converter_gates is in
-the failure note 'Transistor-level control logic in ngspice'.
+Run time. The CI run of commit 5121732 (`bash .ci/run` on a fresh clone with
+an empty HOME) passed in 33.9 minutes on 8 cores and took 222 CPU minutes, and
+the CI run of 50bb6b9 241, over the guidance of 200 CPU minutes. Since then the
+co-simulated converter benches run with xtrtol = 20, the cvc benches hold the
+safe state while the bias starts, powerdown runs with trtol = 10 and
+threshold_12p searches VCR by successive approximation (failure note 'CPU time
+of the test run'). Each bench run on its own, the extraction of the drawn cells
+included, then took:
+
+| bench | CPU time | aim | runs |
+|---|---|---|---|
+| converter_12p, converter_24p | 87 to 143 s a run | 3 minutes a run | converter_12p-tt-xtrtol20 and the five like it |
+| powerdown | 313 to 337 s a run | 10 minutes a run | powerdown-tt-trtol10, -slow-, -fast- |
+| converter_gates | 1154 to 1602 s of wall time a run, six runs sharing the machine | 30 minutes a run | converter_gates-trtol10 |
+| cvc_offset | 383 to 493 s for 30 samples | | cvc_offset-tt-held-start, -slow-, -fast- |
+| threshold_12p | 235 to 242 s for 30 samples | | threshold_12p-tt-search, -slow-, -fast- |
+
+Against the CI run of 5121732 these save about 30 CPU minutes, an estimate from
+the runs above. The six converter_gates runs, about 140 CPU minutes, stay the
+largest part; the typical one runs twice because the supply_current row's
+point (3.3 V, 27 C, 1.2 V) is the typical corner itself. What was tried to
+shorten it is in the failure notes 'Transistor-level control logic in ngspice'
+and 'CPU time of the test run'.
 
 Open: the model, logic bench, reset test and flow. Each stands in
 `signoff/pending` with its reason.
