@@ -38,14 +38,15 @@ Attempts
 
 1. cvc_offset from an operating point at full supply with every phase low,
    sampled at the second ck1 (run cvc_offset-tt-op-start): 12 of 30 samples
-   failed their operating point, and others gave -778 and -15 mV, because the
-   summing node and the integrator float with every switch open.
+   failed their operating point, and two of the others read -778 and -15 mV,
+   because the summing node and the integrator float with every switch open.
 2. The same from the safe state, ck2, ck2a and rst high at the start (runs
    cvc_offset-tt-safe-start, and -rshunt with rshunt = 1e12): 17 samples gave
    the offsets of the ramped start, but 13 of 30 failed their operating point
-   both times. The operating point converges once op-amp B and the comparator
-   are taken out, so B in unity gain is where it fails; itl1 = 1000, gmin =
-   1e-10 and reltol = 1e-4 did not help.
+   both times. On sample 4, where gmin and source stepping fail, they
+   converge at once with op-amp B and the comparator taken out, so B in unity
+   gain is where the operating point fails; itl1 = 1000, gmin = 1e-10 and
+   reltol = 1e-4 did not help.
 3. Tolerances of the cvc path, on one sample at tt: trtol = 10 took 19.8 CPU
    s, chgtol = 1e-16 19.7 s and itl4 = 30 or 100 the same 13260 Newton
    iterations, against 20.6 s. No gain.
