@@ -91,6 +91,14 @@ Attempts
     lies within 1.1 mV of its figure from the 2 mV ramp (note 'Trip threshold
     of the ramp'). Kept.
 
+Fix
+---
+
+The benches keep attempts 4, 6, 7 and 10. From the runs named there, they save
+about 30 CPU minutes against the CI run of 5121732, an estimate that adds the
+savings of single runs. converter_gates, about 140 CPU minutes, is left as it
+was.
+
 The held start also moves the slow corner's offsets nearer their settled
 values. Three slow samples run for six cycles with the old start (run
 cvc_offset-slow-six-cycles, outside the project's run folders) settle at
