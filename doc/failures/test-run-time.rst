@@ -91,6 +91,16 @@ Attempts
     lies within 1.1 mV of its figure from the 2 mV ramp (note 'Trip threshold
     of the ramp'). Kept.
 
+11. converter_gates with chgtol = 1e-16 from the start, on the cut deck of
+    attempt 5, with five arrangements of the bench's input drivers: as they
+    are, two sg13g2_buf_1 in a chain on CLK alone and on CLK, RST_N and PD,
+    sg13g2_buf_4 on CLK, and 1 kohm before the CLK buffer (runs
+    converter_gates-cut-chgtol16, -chain, -chain3, -buf4 and -r1k). Each
+    stopped, at 0.30 to 0.81 us, on VR1, a clock net or the driver's node, so
+    the charge tolerance sets the stops and the driver does not. From 0.7 us
+    on, chgtol = 1e-16 had run at about 93 CPU s a simulated microsecond
+    against 226, two and a half times as fast.
+
 Fix
 ---
 
@@ -98,6 +108,15 @@ The benches keep attempts 4, 6, 7 and 10. From the runs named there, they save
 about 30 CPU minutes against the CI run of 5121732, an estimate that adds the
 savings of single runs. converter_gates, about 140 CPU minutes, is left as it
 was.
+
+The CI run of commit 0e726c9 (``bash .ci/run`` on a fresh clone with an empty
+HOME) still took 223 CPU minutes, in 36.7 minutes on 8 cores. With eight runs
+on the eight cores a run's time moves from one CI run to the next by more than
+the changes saved (powerdown took 410 to 446 s against 372 to 400 s in the CI
+run of 5121732, with a ninth less work). The failure is therefore not mended:
+``make test`` stays over the guidance of 200 CPU minutes. converter_gates,
+whose six runs took 139 minutes of wall time in that CI run, is where a remedy
+has to come from.
 
 The held start also moves the slow corner's offsets nearer their settled
 values. Three slow samples run for six cycles with the old start (run

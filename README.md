@@ -41,11 +41,9 @@ runs from VDDD (1.08 to 1.32 V) on the kit's sg13g2 standard cells.
 
 ## Results
 
-Figures of the benches as committed, from the runs named in each row (folders
-under `build/signoff/`). Rows without a run name come from the sign-off run
-`signoff run signoff/sorvane.toml` of 2026-12-25 (run sorvane; SIGNOFF OPEN,
-270 CPU minutes, 40 minutes on 8 cores), whose benches for those rows are
-unchanged since. The op-amp, cvc_switch and
+Figures of the CI run of commit 0e726c9 (`bash .ci/run` on a fresh clone with
+an empty HOME): SIGNOFF OPEN for sorvane, where only the rows of the parts not
+built yet are open, and SIGNOFF PASS for cvc_core. The op-amp, cvc_switch and
 cvc_caps are simulated from their extracted layout (`make extracted`); every
 other block from its schematic. signoff's table marks rows of this
 configuration, which is of kind models, as met "on the schematic" all the
@@ -55,20 +53,20 @@ low ones.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| function_typical_12p, steps_12p (n_error at 12 pF, runs converter_12p-tt-xtrtol20, -slow-, -fast-) | -1 to 1 | +0.443 (N = 4, N_ratio 3.557, F = 250 kHz) | -0.044 (N = 4, N_ratio 4.044) | -0.101 (N = 3, N_ratio 3.101) |
-| function_typical_24p, steps_24p (n_error at 24 pF, runs converter_24p-tt-xtrtol20, -slow-, -fast-) | -1 to 1 | +0.476 (N = 2, N_ratio 1.524, F = 500 kHz) | +0.300 (N = 2, N_ratio 1.700) | -0.354 (N = 1, N_ratio 1.354) |
-| wake (converter_gates, run converter_gates-trtol10) | at most 10 us | 4.99 us | 4.99 us | 4.49 us |
-| supply_current (converter_gates, 3.3 V, 27 C, run converter_gates-trtol10) | at most 2.4 mA | 1.242 mA | 1.105 mA | 1.427 mA |
-| powerdown_current (125 C, CLK running, runs powerdown-tt-trtol10, -slow-, -fast-) | at most 1 uA | 0.191 uA | 0.064 uA | 0.732 uA |
-| cvc_offset (30 samples a corner, runs cvc_offset-tt-held-start, -slow-, -fast-) | -6 to 6 mV | -0.81 to -0.74 mV | -0.96 to -0.90 mV | -0.49 to -0.39 mV |
-| cvc_slope (runs cvc_slope-tt-held-start, -slow-, -fast-) | -2 to 2 % | -0.276 % | -0.431 % | -0.378 % |
+| function_typical_12p, steps_12p (n_error at 12 pF) | -1 to 1 | +0.443 (N = 4, N_ratio 3.557, F = 250 kHz) | -0.044 (N = 4, N_ratio 4.044) | -0.101 (N = 3, N_ratio 3.101) |
+| function_typical_24p, steps_24p (n_error at 24 pF) | -1 to 1 | +0.476 (N = 2, N_ratio 1.524, F = 500 kHz) | +0.300 (N = 2, N_ratio 1.700) | -0.354 (N = 1, N_ratio 1.354) |
+| wake (converter_gates) | at most 10 us | 4.99 us | 4.99 us | 4.49 us |
+| supply_current (converter_gates, 3.3 V, 27 C) | at most 2.4 mA | 1.242 mA | 1.105 mA | 1.427 mA |
+| powerdown_current (125 C, CLK running) | at most 1 uA | 0.191 uA | 0.064 uA | 0.731 uA |
+| cvc_offset (30 samples a corner) | -6 to 6 mV | -0.81 to -0.74 mV | -0.96 to -0.90 mV | -0.49 to -0.39 mV |
+| cvc_slope | -2 to 2 % | -0.276 % | -0.431 % | -0.378 % |
 | opamp_gain | at least 69 dB | 85.5 dB | 85.1 dB | 84.4 dB |
 | opamp_ugbw | at least 17 MHz | 31.6 MHz | 37.9 MHz | 25.7 MHz |
 | opamp_pm | at least 55 deg | 68.3 deg | 70.5 deg | 62.5 deg |
 | stability (least loop margin) | at least 55 deg | 79.2 deg | 83.7 deg | 73.3 deg |
 | startup | at most 4 us | 1.34 us | 1.54 us | 1.16 us |
-| threshold_error (project row, 30 samples a corner, runs threshold_12p-tt-search, -slow-, -fast-) | -35 to 35 mV | -16.0 to -3.7 mV | -11.0 to +0.8 mV | -17.2 to -4.8 mV |
-| gates_count (project row, converter_gates n_error, run converter_gates-trtol10) | -1 to 1 | +0.472 (N = 2, 2, as the RTL) | | |
+| threshold_error (project row, 30 samples a corner) | -35 to 35 mV | -16.0 to -3.7 mV | -11.0 to +0.8 mV | -17.2 to -4.8 mV |
+| gates_count (project row, converter_gates n_error) | -1 to 1 | +0.472 (N = 2, 2, as the RTL) | | |
 | model_step_*, logic_bench, logic_reset, flow_* | | not built yet | | |
 
 The step counts come from converter_12p and converter_24p, which co-simulate
@@ -77,11 +75,8 @@ supply_current and gates_count from converter_gates, with the synthesised
 logic as transistors. converter_gates gives every node 1 fF to ground, without
 which it stopped with a too-small time step at the slow process (failure note
 'Time-step stops at the logic's inputs at slow'), and runs with trtol = 10,
-which cut its run time by about a tenth. Its three rows above come from the
-bench as committed, run alone at its six points (`signoff sim
-signoff/sorvane.toml converter_gates`, run converter_gates-trtol10); run sorvane,
-made with trtol = 7, gave the same wake times and counts and supply currents
-within 0.5 uA (1.243, 1.105 and 1.426 mA).
+which cut its run time by about a tenth with the same wake times and counts
+and supply currents within 0.5 uA (runs converter_gates-trtol10 and sorvane).
 
 The drawn CVC core is judged on its own by `signoff run signoff/cvc_core.toml`
 (DRC, LVS and the op-amp and CVC rows on the extracted netlists; run
@@ -100,14 +95,14 @@ of ck1 and ck2, FOUT low in power-down, the first ramp after wake a full
 schematic: op-amp bandwidth at least 21.5 MHz, start-up 0.97 to 1.48 us,
 steps_12p -0.101 to -0.047 and steps_24p -0.354 to +0.299).
 
-Run time. The CI run of commit 5121732 (`bash .ci/run` on a fresh clone with
-an empty HOME) passed in 33.9 minutes on 8 cores and took 222 CPU minutes, and
-the CI run of 50bb6b9 241, over the guidance of 200 CPU minutes. Since then the
-co-simulated converter benches run with xtrtol = 20, the cvc benches hold the
-safe state while the bias starts, powerdown runs with trtol = 10 and
-threshold_12p searches VCR by successive approximation (failure note 'CPU time
-of the test run'). Each bench run on its own, the extraction of the drawn cells
-included, then took:
+Run time. The CI run of 0e726c9 passed in 36.7 minutes on 8 cores and took
+223 CPU minutes, over the guidance of 200 CPU minutes, as the CI runs of
+5121732 and 50bb6b9 did with 222 and 241. Since 5121732 the co-simulated
+converter benches run with xtrtol = 20, the cvc benches hold the safe state
+while the bias starts, powerdown runs with trtol = 10 and threshold_12p
+searches VCR by successive approximation (failure note 'CPU time of the test
+run'). Run on its own, the extraction of the drawn cells included, each bench
+then took:
 
 | bench | CPU time | aim | runs |
 |---|---|---|---|
@@ -117,12 +112,18 @@ included, then took:
 | cvc_offset | 383 to 493 s for 30 samples | | cvc_offset-tt-held-start, -slow-, -fast- |
 | threshold_12p | 235 to 242 s for 30 samples | | threshold_12p-tt-search, -slow-, -fast- |
 
-Against the CI run of 5121732 these save about 30 CPU minutes, an estimate from
-the runs above. The six converter_gates runs, about 140 CPU minutes, stay the
-largest part; the typical one runs twice because the supply_current row's
-point (3.3 V, 27 C, 1.2 V) is the typical corner itself. What was tried to
-shorten it is in the failure notes 'Transistor-level control logic in ngspice'
-and 'CPU time of the test run'.
+By these runs the changes save about 30 CPU minutes, but the total of the CI
+run did not fall. With eight runs on the eight cores a run's time moved from
+one CI run to the next by more than the changes saved: powerdown took 410 to
+446 s against 372 to 400 s in the CI run of 5121732, with a ninth less work,
+and converter_12p 133 to 167 s against 145 to 172 s, with a third less. In the CI run of 0e726c9 the
+runs' wall times add up to 139 minutes for converter_gates, 28 for cvc_offset,
+22 for powerdown, 13 for the step-count benches, 9 for threshold_12p and 3 for
+the rest; each step-count run took 98 to 167 s. converter_gates stays the
+largest part, and its typical run is made twice because the supply_current
+row's point (3.3 V, 27 C, 1.2 V) is the typical corner itself. What was tried
+to shorten it is in the failure notes 'Transistor-level control logic in
+ngspice' and 'CPU time of the test run'.
 
 Open: the model, logic bench, reset test and flow. Each stands in
 `signoff/pending` with its reason.
