@@ -4,8 +4,8 @@
 * the delays are those of the note 'Co-simulated control logic'
 
 * xspice devices cut trtol to 1 for the whole circuit, so it is set here before the bench's own control
-* block; 20 in place of the default 7 took a third less CPU time with the same counts, wake times and
-* supply currents at every corner (note 'Run time of the co-simulated converter benches')
+* block; 20 in place of the default 7 took a third less CPU time at slow and 12 pF, and gave the same
+* counts and wake times at every corner (note 'Run time of the co-simulated converter benches')
 .control
 set xtrtol=20
 .endc

@@ -32,8 +32,9 @@ VDDA vdda 0 pwl(0 0 50n 0 150n {vdd})
 VDDD vddd 0 pwl(0 0 50n {vddd})
 
 * phases of the 16 MHz control logic at VDDD level, through 100 ohm with 2 ns edges
-* ck2, ck2a and rst hold the safe state while the supplies ramp and the bias starts (up to 1.54 us),
-* and the phases run from slot 0 at 1.2 us, so the sampled ck1 at 1.7 us follows one whole cycle;
+* ck2, ck2a and rst hold the safe state while the supplies ramp and the bias starts, and the phases
+* run from slot 0 at 1.2 us; the sampled ck1 at 1.7 us comes after the bias start, which takes up to
+* 1.54 us, and after one whole cycle;
 * switching phases during the start cost half as much CPU time again for offsets within 2 uV at tt
 * (failure note 'CPU time of the test run')
 VCK1 ck1s 0 pulse(0 {vddd} 1.2u 2n 2n 185.5n 500n)

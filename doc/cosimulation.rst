@@ -100,9 +100,10 @@ Simulator settings
 
 ngspice cuts trtol to 1 for the whole circuit once any XSPICE device is
 present. ``benches/ctrl_cosim.inc`` sets ``xtrtol=20`` in a control block ahead
-of the testbench's own. The default of 7 gave the same counts, wake times and
-supply currents at a third more CPU time (see the failure note on the run time
-of the co-simulated converter benches). The testbenches integrate
+of the testbench's own. The default of 7 gave the same counts and wake times
+at every corner, and took half as much CPU time again at slow and 12 pF (202
+against 136 s; see the failure note on the run time of the co-simulated
+converter benches). The testbenches integrate
 with Gear at the default reltol, abstol and chgtol and a 5 ns maximum step, because
 trapezoidal integration and longer steps stopped them (see the failure note on
 time-step stops of the co-simulated converter benches). Gear with reltol 1e-4

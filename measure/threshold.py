@@ -24,7 +24,8 @@ C2_UNITS = 16
 
 # TRIP is read this long after each decision, when the latch has settled and before VCR moves on
 READ_AFTER_S = 55e-9
-MIN_DECISIONS = 6
+# seven decisions of the search and its two checks, so a record that lost its checks is refused
+MIN_DECISIONS = 9
 # the widest bracket between a level that tripped and one that did not, the old ramp's 2 mV step
 MAX_BRACKET_V = 2e-3
 

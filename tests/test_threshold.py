@@ -36,6 +36,7 @@ def test_transfer_count_sets_the_ideal_level():
     ("at_once", "trips at every level"),
     ("bouncing", "not monotonic"),
     ("few", "only 5 comparator decisions"),
+    ("no_checks", "only 7 comparator decisions"),
     ("coarse", "mV between its levels"),
     ("cut_short", "record ends before"),
 ])

@@ -1,18 +1,22 @@
 #!/usr/bin/env python3
-"""Write the synthetic threshold records used by tests/test_threshold.py."""
+"""Writes the synthetic threshold records that tests/test_threshold.py reads.
+
+Every waveform is piecewise linear and sampled at its corners and every 50 ns, so linear
+interpolation between samples is exact.
+"""
 
 import pathlib
 
-import numpy as np
+import pwl
+from pwl import Wave
 
-FOLDER = pathlib.Path(__file__).parent
+HERE = pathlib.Path(__file__).resolve().parent
 VDDA = 3.3
 VDDD = 1.2
 FIRST = 2.9e-6
 PERIOD = 125e-9
 DECISIONS = 7
 CHECK = 2e-3
-EDGE = 2e-9
 HIGH = 29.25e-9
 VCR_LOW = 2.064
 VCR_HIGH = 2.136
@@ -20,11 +24,11 @@ LATCH = 5e-9
 STEP_AFTER = 60e-9
 
 
-def search(threshold, decisions, low, high, flips):
+def search(threshold, decisions, low, high, flips, checks=2):
     """Levels and decisions of a successive approximation and of its two checks 2 mV outside the
     last bracket; a decision trips when VCR lies below the threshold."""
     levels, trips = [], []
-    for index in range(decisions + 2):
+    for index in range(decisions + checks):
         if index < decisions:
             level = (low + high) / 2
         else:
@@ -42,39 +46,26 @@ def search(threshold, decisions, low, high, flips):
     return levels, trips
 
 
-def steps(start, edges, values):
-    points = [(0.0, start)]
-    level = start
-    for edge, value in zip(edges, values):
-        if value != level:
-            points += [(edge, level), (edge + EDGE, value)]
-            level = value
-    return points
-
-
 def record(name, error_mv, transfers=4, decisions=DECISIONS, flips=(), drop=None,
-           low=VCR_LOW, high=VCR_HIGH, stop_after=STEP_AFTER + PERIOD):
-    levels, trips = search(2.1 - error_mv * 1e-3, decisions, low, high, flips)
-    times_of_decisions = FIRST + PERIOD * np.arange(len(levels))
-    stop = times_of_decisions[-1] + stop_after
-    clock = [(0.0, 0.0)]
-    for edge in times_of_decisions:
-        clock += [(edge, 0.0), (edge + EDGE, VDDA), (edge + EDGE + HIGH, VDDA), (edge + 2 * EDGE + HIGH, 0.0)]
+           low=VCR_LOW, high=VCR_HIGH, stop_after=STEP_AFTER + PERIOD, checks=2):
+    levels, trips = search(2.1 - error_mv * 1e-3, decisions, low, high, flips, checks)
+    edges = [FIRST + PERIOD * index for index in range(len(levels))]
+    clock, trip, reference = Wave(), Wave(), Wave(levels[0])
+    for index, edge in enumerate(edges):
+        clock.step(edge, VDDA).step(edge + pwl.EDGE + HIGH, 0.0)
+        trip.step(edge + LATCH, VDDD if trips[index] else 0.0)
+        if index + 1 < len(levels):
+            reference.step(edge + STEP_AFTER, levels[index + 1])
     waves = {
         "v(cmp)": clock,
-        "v(trip)": steps(0.0, times_of_decisions + LATCH, [VDDD if trip else 0.0 for trip in trips]),
-        "v(vcrs)": steps(levels[0], times_of_decisions[:-1] + STEP_AFTER, levels[1:]),
+        "v(trip)": trip,
+        "v(vcrs)": reference,
+        "v(vr1s)": Wave(1.6),
+        "v(vcs)": Wave(1.6 + 0.5 * 16 / (5 + 10 * transfers)),
     }
-    times = sorted({t for points in waves.values() for t, _ in points if t <= stop} | {stop})
-    columns = {key: np.interp(times, *zip(*points)) for key, points in waves.items()}
-    columns["v(vr1s)"] = np.full(len(times), 1.6)
-    columns["v(vcs)"] = np.full(len(times), 1.6 + 0.5 * 16 / (5 + 10 * transfers))
     if drop:
-        del columns[drop]
-    lines = [" ".join(["time"] + list(columns))]
-    for row, t in enumerate(times):
-        lines.append(" ".join([f"{t:.9e}"] + [f"{columns[key][row]:.9e}" for key in columns]))
-    (FOLDER / f"threshold_{name}.txt").write_text("\n".join(lines) + "\n")
+        del waves[drop]
+    pwl.write(HERE / f"threshold_{name}.txt", edges[-1] + stop_after, waves, 50e-9)
 
 
 def main():
@@ -84,12 +75,14 @@ def main():
     record("at_once", -50.0)
     record("bouncing", 0.0, flips=(2,))
     record("few", 0.0, decisions=3)
+    record("no_checks", 0.0, checks=0)
     record("coarse", 0.0, low=1.6, high=2.6)
     record("cut_short", 0.0, stop_after=40e-9)
     record("no_trip_vector", 0.0, drop="v(trip)")
-    lines = (FOLDER / "threshold_early_12p.txt").read_text().splitlines()
-    lines[20] = lines[20].replace("e-06", "e-0q", 1)
-    (FOLDER / "threshold_garbled.txt").write_text("\n".join(lines) + "\n")
+    lines = (HERE / "threshold_early_12p.txt").read_text().splitlines()
+    row = next(index for index, line in enumerate(lines) if index > 20 and "e-06" in line)
+    lines[row] = lines[row].replace("e-06", "e-0q", 1)
+    (HERE / "threshold_garbled.txt").write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":
