@@ -5,7 +5,7 @@ CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON ?= python3
 CONFIG := signoff/sorvane.toml
 # whole-converter runs recorded outside the sign-off run
-RECORDS := signoff/converter_records.toml
+RECORDS := records/converter_records.toml
 JOBS ?= $(shell nproc)
 export PDK_ROOT
 
@@ -54,9 +54,10 @@ test: build
 
 # records outside the sign-off run, written to doc/
 crossings: build
-	signoff run signoff/crossings.toml -j $(JOBS) > build/crossings.log; status=$$?; \
+	signoff run records/crossings.toml -j $(JOBS) > build/crossings.log; status=$$?; \
+	tail -n 1 build/crossings.log; \
 	$(PYTHON) doc/plots/crossings_table.py build/signoff/crossings/spec/values.csv doc/crossings.rst && \
-	test $$status -le 1
+	test $$status -eq 0
 
 threshold-24p: build
 	signoff sim -j 2 $(CONFIG) threshold_24p --corner tt --samples 30 --out build/signoff/threshold_24p-tt

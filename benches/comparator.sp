@@ -28,9 +28,9 @@ vin in 0 pwl(
 + 66.3125u 2.094)
 rin in inp 50
 
-* clock high in slot 7 of every 500 ns cycle, through 100 ohm
-vclk clk_src 0 pulse(0 {vdd} 436.5n 2n 2n 60.5n 500n)
-vclkb clkb_src 0 pulse({vdd} 0 436.5n 2n 2n 60.5n 500n)
+* clock high in the second half of slot 7 of every 500 ns cycle, through 100 ohm
+vclk clk_src 0 pulse(0 {vdd} 467.75n 2n 2n 29.25n 500n)
+vclkb clkb_src 0 pulse({vdd} 0 467.75n 2n 2n 29.25n 500n)
 rclk clk_src clk 100
 rclkb clkb_src clk_b 100
 

@@ -4,7 +4,9 @@
 * trips. The trip level of the ramp so carries op-amp B's offset, C1's switch charge, the
 * integrator's gain error and the comparator's offset together.
 .param hold_time={300n + (transfers + 1) * 500n}
-.param sweep_start={hold_time + 100n}
+* the first decision falls where the converter makes it, on the falling CLK edge inside slot 7 of
+* the last transfer, and the rest of the search follows on the held ramp
+.param sweep_start={300n + transfers * 500n + 468.75n}
 .csparam sweep_start={sweep_start}
 .csparam trip_half={vddd/2}
 

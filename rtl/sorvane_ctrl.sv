@@ -31,6 +31,7 @@ module sorvane_ctrl (
     logic [2:0] wait_count;
     logic       reset_cycle;
     logic       ck2a_cut;
+    logic       cmp_late;
     logic       go_safe;
     logic       leave_safe;
     logic       wake_done;
@@ -111,10 +112,11 @@ module sorvane_ctrl (
         end
 
     // phases
-    // ck1, ck2 and cmp_clk are decoded from two counter bits each; int_rst and hx are registered
+    // ck1 and ck2 are decoded from two counter bits each; int_rst and hx are registered
+    // In reset ck2 is held low and the always-on isolation raises it once ck1 is off, so the safe state
+    // is entered break-before-make; the reset cuts ck1 and ck2 in the same instant.
     assign ck1     = ~johnson[3] & ~johnson[2];
-    assign ck2     =  johnson[3] &  johnson[2];
-    assign cmp_clk =  johnson[3] & ~johnson[2];
+    assign ck2     =  johnson[3] &  johnson[2] & reset_n;
     assign bias_pd = safe;
 
     always_ff @(posedge CLK or negedge reset_n)
@@ -130,12 +132,20 @@ module sorvane_ctrl (
             hx      <= (slot[3] || slot[4] || slot[5]) && reset_cycle;
         end
 
-    // advanced phase
-    // ck2a_cut rises on the falling CLK edge inside slot 6, opening M5 half a slot before the other ck2 switches
+    // advanced phase and late comparison
+    // ck2a_cut rises on the falling CLK edge inside slot 6, opening M5 half a slot before the other ck2 switches.
+    // cmp_late rises on the falling CLK edge inside slot 7, so the comparator decides half a slot after the
+    // transfer switches open, on the settled integrator output, and still has half a slot before the capture.
     always_ff @(negedge CLK or negedge reset_n)
-        if (!reset_n) ck2a_cut <= 1'b0;
-        else          ck2a_cut <= !safe && slot[6];
+        if (!reset_n) begin
+            ck2a_cut <= 1'b0;
+            cmp_late <= 1'b0;
+        end else begin
+            ck2a_cut <= !safe && slot[6];
+            cmp_late <= !safe && slot[7];
+        end
 
-    assign ck2a = ck2 & ~ck2a_cut;
+    assign ck2a    = ck2 & ~ck2a_cut;
+    assign cmp_clk = johnson[3] & ~johnson[2] & cmp_late;
 
 endmodule
