@@ -1,5 +1,10 @@
-PDK_ROOT ?= /opt/pdk
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is unset: set it to the folder that holds the ihp-sg13g2 kit)
+endif
 KIT := $(PDK_ROOT)/ihp-sg13g2
+ifeq ($(wildcard $(KIT)/libs.tech),)
+$(error no ihp-sg13g2 kit under PDK_ROOT = $(PDK_ROOT))
+endif
 CELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON ?= python3

@@ -51,4 +51,29 @@ CWHXB HX_B VSS 20f
 CWVC VC VSS 80f
 CWVO VO VSS 50f
 CWTRIP TRIP VSS 20f
+
+* bias lines to both op-amps and the preamp, and the bias enables to all four blocks
+CWIBA IBA VSS 40f
+CWIBB IBB VSS 40f
+CWIBC IBC VSS 30f
+CWPDA PDA VSS 80f
+CWPDAB PDA_B VSS 80f
+CWCMP CMP VSS 20f
+CWCMPB CMP_B VSS 20f
+
+* references across the core, and the far plates between the drawn switch and capacitor cells
+CWVR1 VR1 VSS 100f
+CWVR2 VR2 VSS 40f
+CWVCR VCR VSS 30f
+CWCRFAR CR_FAR VSS 20f
+CWCFFAR CF_FAR VSS 20f
+
+* isolation outputs to the shifters beside the core
+CWDCK1 d_ck1 VSS 15f
+CWDCK2 d_ck2 VSS 15f
+CWDCK2A d_ck2a VSS 15f
+CWDRST d_int_rst VSS 15f
+CWDHX d_hx VSS 15f
+CWDCMP d_cmp_clk VSS 15f
+CWDPD d_bias_pd VSS 15f
 .ends sorvane

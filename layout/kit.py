@@ -6,6 +6,9 @@ import pathlib
 import subprocess
 import sys
 
+if not os.environ.get("PDK_ROOT"):
+    raise SystemExit("PDK_ROOT is unset: set it to the folder that holds the ihp-sg13g2 kit")
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PCELL_DIR = ROOT / "build" / "gds" / "pcells"
 
@@ -47,7 +50,7 @@ def pcell(library, name, **params):
     path = PCELL_DIR / f"{cell_name}.gds"
     if not path.exists():
         PCELL_DIR.mkdir(parents=True, exist_ok=True)
-        environment = dict(os.environ, KLAYOUT_PATH=str(pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+        environment = dict(os.environ, KLAYOUT_PATH=str(pathlib.Path(os.environ["PDK_ROOT"])
                                                         / "ihp-sg13g2" / "libs.tech" / "klayout"),
                            PCELL_NAME=name, PCELL_PARAMS=text, PCELL_OUT=str(path))
         subprocess.run(["klayout", "-zz", "-r", str(pathlib.Path(__file__).resolve())],

@@ -3,8 +3,11 @@
 Reads the converter bench's record (converter.txt in $SIGNOFF_DIR, or a path given on the
 command line) and prints n_error, wake_us and idd_ma with the figures behind them. n_error is
 the worse of the first two ramps after wake; a third ramp, where the run has one, is printed as n3.
+rule_error is the worse of the same two counts against the design rule's integer, ceil(N_ratio - 0.5),
+so that a lost or an extra step shows even where n_error stays within one.
 """
 
+import math
 import sys
 
 import numpy as np
@@ -32,6 +35,11 @@ def n_ratio(cx, unit, vr1, vr2, vcr):
     if cx <= c_r:
         raise MeasureError(f"Cx = {cx:.3g} F lies at or below C_R = {c_r:.3g} F")
     return (vcr - vr1) * C2_UNITS * c_f / (C1_UNITS * (cx - c_r) * (vr2 - vr1))
+
+
+def rule_count(ratio):
+    """The step count that the design rule gives for a capacitor ratio."""
+    return math.ceil(ratio - 0.5)
 
 
 def worse(errors):
@@ -92,6 +100,7 @@ def measure(waves, vddd):
 
     figures = {
         "n_error": worse([count - ratio for count in counts[:JUDGED_RAMPS]]),
+        "rule_error": worse([count - rule_count(ratio) for count in counts[:JUDGED_RAMPS]]),
         "wake_us": (edges[0] - release) * 1e6,
         "idd_ma": idd * 1e3,
     }

@@ -4,7 +4,9 @@ import os
 import pathlib
 import subprocess
 
-PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+if not os.environ.get("PDK_ROOT"):
+    raise SystemExit("PDK_ROOT is unset: set it to the folder that holds the ihp-sg13g2 kit")
+PDK_ROOT = pathlib.Path(os.environ["PDK_ROOT"])
 KIT = PDK_ROOT / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
 OSDI = KIT / "libs.tech" / "ngspice" / "osdi"

@@ -58,6 +58,23 @@ def test_two_ramps_are_judged_without_a_third():
     assert figures["n_error"] == pytest.approx(3 - 1.6 * 20 / 9, abs=1e-3)
 
 
+def test_counts_on_the_design_rule_are_no_error():
+    assert measure("converter_12p.txt")["rule_error"] == 0
+    assert measure("converter_24p.txt")["rule_error"] == 0
+
+
+@pytest.mark.parametrize("case", ["converter_two_trips.txt", "converter_worst_first.txt"])
+def test_lost_step_against_the_design_rule(case):
+    assert measure(case)["rule_error"] == -1
+
+
+def test_design_rule_rounds_half_a_step():
+    assert converter.rule_count(32.03) == 32
+    assert converter.rule_count(1.524) == 2
+    assert converter.rule_count(7.49) == 7
+    assert converter.rule_count(3.5) == 3
+
+
 def test_one_ramp_is_not_enough():
     with pytest.raises(MeasureError, match="two judged ramps"):
         measure("converter_one_trip.txt")

@@ -6,7 +6,9 @@ import pathlib
 import pya
 
 ROOT = pathlib.Path(os.environ.get("SORVANE_ROOT", ".")).resolve()
-LAYERS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+if not os.environ.get("PDK_ROOT"):
+    raise SystemExit("PDK_ROOT is unset: set it to the folder that holds the ihp-sg13g2 kit")
+LAYERS = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 CELLS = {"opamp": 900, "cvc_switch": 900, "cvc_caps": 700}
 
 for cell, width in CELLS.items():
