@@ -130,11 +130,13 @@ Open: the model, logic bench, reset test and flow. Each stands in
 
 ## Commands
 
-On a fresh machine with the tools below, from the project's root:
+On a fresh machine with the tools below and `PDK_ROOT` set to the folder that
+holds the ihp-sg13g2 kit, from the project's root:
 
-    make
+    python3 -m pip install -r requirements.txt && make
 
-builds everything into `build/`: the gm/ID, switch and block sizing tables
+installs the Python packages that the scripts import (numpy, pytest, gdstk,
+klayout and matplotlib) and builds everything into `build/`: the gm/ID, switch and block sizing tables
 from the kit, the control logic synthesised by Yosys onto the sg13g2 cells with
 its SPICE netlist, the RTL compiled by Icarus for co-simulation, and the CVC
 core's layout (`make layout`, GDS in `build/gds/`, none committed) with its
@@ -170,7 +172,8 @@ Records outside the sign-off run, each written to `doc/`:
 - ngspice 45 with the kit's OSDI models and XSPICE's d_cosim, Icarus Verilog
   (iverilog, vvp), Yosys with read_slang, IHP SG13G2 under
   `$PDK_ROOT/ihp-sg13g2`, GNU make, and Python 3 with numpy, pytest, gdstk and
-  the klayout module.
+  the klayout module and matplotlib. The Makefile stops with an error when
+  `PDK_ROOT` is unset or holds no ihp-sg13g2 kit.
 
 ## Documents
 
