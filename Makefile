@@ -9,7 +9,7 @@ RECORDS := records/converter_records.toml
 JOBS ?= $(shell nproc)
 export PDK_ROOT
 
-.PHONY: all build sizing logic converter test clean crossings threshold-24p
+.PHONY: all build sizing logic converter test clean crossings threshold-24p sweep
 
 all: build converter
 
@@ -63,6 +63,11 @@ threshold-24p: build
 	signoff sim -j 2 $(CONFIG) threshold_24p --corner tt --samples 30 --out build/signoff/threshold_24p-tt
 	signoff sim -j 2 $(CONFIG) threshold_24p --corner slow --samples 30 --out build/signoff/threshold_24p-slow
 	signoff sim -j 2 $(CONFIG) threshold_24p --corner fast --samples 30 --out build/signoff/threshold_24p-fast
+
+# model bench at each corner, the model over Cx from 4 to 24 pF, and its transfer curve, into doc/
+sweep: extracted
+	$(PYTHON) -m model.sweep
+	$(PYTHON) doc/plots/transfer_curve.py build/sweep/sweep.csv doc/transfer_curve.png
 
 clean:
 	rm -rf build

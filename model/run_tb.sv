@@ -71,7 +71,7 @@ module sorvane_run;
         end
 
     always @(posedge CLK) begin
-        if ((steps_only && step_seen) || (!steps_only && edges >= ramps && step_seen)) $finish;
+        if ((steps_only && step_seen) || (!steps_only && edges >= ramps)) $finish;
         if ($realtime > 300 + MAX_CYCLES * CYCLE_NS) begin
             $display("timeout = 1");
             $finish;
