@@ -54,8 +54,8 @@ built, is named as such and stands in the pending list.
        trip at once, and FOUT toggles on a wrong decision.
      - The SR latch is cleared while the bias is off, and trip capture and FOUT
        stay masked until int_rst is released and one fresh comparison is made.
-     - wake, steps_12p and steps_24p rows; the logic bench's wake case when the
-       logic bench is built.
+     - wake, steps_12p and steps_24p rows; the logic bench's wake case, in
+       which the model's comparator trips on every decision of the wait.
    * - DR5
      - major
      - A bias stuck at zero settles and reads as started, a start-up branch
@@ -70,7 +70,8 @@ built, is named as such and stands in the pending list.
      - minor
      - The model had no term for op-amp B's offset or C1's switch charge.
      - The model takes them from block runs at the same corner.
-     - model rows, with the model not yet built.
+     - model_step_8p, model_step_16p and model_step_24p, met at tt and slow;
+       model_step_24p is open at fast (see the real-number model's reference).
    * - DR7
      - minor
      - Level-shifter pull-downs have about 0.25 V of overdrive at slow, -40 C
@@ -138,7 +139,7 @@ built, is named as such and stands in the pending list.
        its reset done.
      - powerdown_current; the PD assertion in mid-ramp (make pd-midramp),
        recorded in the note on the power-down domains; the logic bench's
-       power-down case when it is built.
+       power-down case from each of the eight slots.
    * - R4
      - major
      - With the RTL in Icarus the rail's turn-on, the power-on reset and the

@@ -1,6 +1,4 @@
 // Converter model from power-down release through a few ramps at one sensor value.
-// Plusargs: +params=FILE +cx=PF, and optionally +vcr=V, +ramps=K (FOUT edges to wait for, default 3)
-// and +steps (stop once the first plain transfer after wake has been seen).
 `timescale 1ns / 1ps
 
 module sorvane_run;

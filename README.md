@@ -161,6 +161,7 @@ Records outside the sign-off run, each written to `doc/`:
     make converter-caps-high        converter_12p with every cap_cmim 8% high
     make converter-mismatch-fast    converter_12p over mismatch at fast
     make pd-midramp                 PD asserted half way up a ramp and released 5 us later
+    make sweep                      the model bench at each corner and the model from 4 to 24 pF, into doc/model_sweep.rst
 
 ## Tools
 
@@ -182,6 +183,9 @@ Records outside the sign-off run, each written to `doc/`:
   and the PD mid-ramp record.
 - `doc/threshold.rst`: the trip threshold over mismatch and the step-count
   margin it leaves.
+- `doc/model.rst`: the real-number model, its parameters at each corner, the
+  model sweep (`make sweep`, generated into `doc/model_sweep.rst`) and the
+  logic bench.
 - `doc/crossings.rst`: the crossings of the operating ranges (generated).
 - `doc/layout.rst`: the drawn CVC core, with a picture of each cell.
 - `doc/failures/`: one short note for each design failure met, with its cause
