@@ -119,11 +119,11 @@ unbiased_decision (1). One run takes about 22 CPU seconds at each corner.
 Model against the transistors
 -----------------------------
 
-The same testbench runs five CVC and integrator chains at Cx = 4, 8, 16, 20 and 24 pF. Each makes the
-reset cycle's transfer and one plain transfer, and the step per clock is the increase of VO between
-the two slot-7 readings. The model is run at the same capacitance with VCR out of reach. Rows
-model_step_8p, model_step_16p and model_step_24p hold the error within 2%. Run at commit 25d8611
-(runs model-tt, model-slow and model-fast):
+The same testbench runs five CVC and integrator chains at Cx = 4, 8, 16, 20 and 24 pF. Each makes a
+reset cycle without C1H and then one plain transfer, and the step per clock is the increase of VO
+between the two slot-7 readings. The model is run at the same capacitance with VCR out of reach. Rows
+model_step_8p, model_step_16p and model_step_24p hold the error within 2%. Runs model-tt-no-c1h,
+model-slow-no-c1h and model-fast-no-c1h, at the commit that brought this table:
 
 .. list-table::
    :header-rows: 1
@@ -138,46 +138,45 @@ model_step_8p, model_step_16p and model_step_24p hold the error within 2%. Run a
    * - 4 pF
      - 16.80
      - +0.19
-     - 9.85
+     - 9.86
      - -0.19
-     - 24.80
+     - 24.77
      - +1.02
    * - 8 pF
      - 79.44
+     - -0.07
+     - 66.50
+     - +0.01
+     - 94.56
      - -0.06
-     - 66.49
-     - +0.02
-     - 94.58
-     - -0.05
    * - 16 pF
-     - 204.63
-     - -0.06
-     - 179.87
+     - 204.64
+     - -0.07
+     - 179.89
      - -0.02
-     - 234.35
-     - -0.36
+     - 234.70
+     - -0.53
    * - 20 pF
      - 267.25
-     - -0.07
-     - 236.58
-     - -0.03
-     - 298.73
-     - +1.42
+     - -0.08
+     - 236.59
+     - -0.04
+     - 304.08
+     - -0.38
    * - 24 pF
-     - 329.94
+     - 329.95
      - -0.10
-     - 293.25
+     - 293.26
      - -0.03
-     - 363.74
-     - +2.40
+     - 368.72
+     - +1.00
 
-At fast and 24 pF the transistors fall 2.4% short of the model, so model_step_24p is open there.
-The floating plate of op-amp B's reset Miller capacitor rests at 3.16 V after the reset and follows
-VO, so it passes VDDA once VO is about 0.45 V above VR1. In the plain transfer at 24 pF, from 2.16
-to 2.52 V, it reaches 3.98 V and the junction of its switch conducts. VO then creeps on through the
-rest of ck2 and slot 7, and the step ends short (design review R14). The model has no
-term for it. The converter itself never makes that transfer, because at fast and 24 pF the ramp
-trips after its first transfer (N = 1).
+The chains leave C1H out of their reset cycle so that the plain transfer starts one step above VR1,
+below VCR, as every plain transfer of the converter does. With C1H in, the plain transfer at 24 pF and
+fast ran from 2.16 to 2.52 V, above VCR where the converter has already tripped, and fell 2.4% short
+of the model (run model-fast, commit 25d8611). There the floating plate of op-amp B's reset Miller
+capacitor, which rests at 3.16 V after the reset and follows VO, reached 3.98 V, and the junction of
+its switch conducted (design review R14, and the failure note on op-amp B's reset plate).
 
 The model's step is a straight line in Cx by construction, so the stretch row model_linearity
 reads only the rounding of the step (below 1e-6 %).

@@ -1,6 +1,9 @@
 * CVC and integrator chains at five sensor values, and the integrator alone from two held VC levels
-* Slot 0 of cycle 0 falls at 250 ns. Cycle 0 is the reset cycle, whose transfer carries C1H, and
-* cycle 1 is a plain transfer. The output is read in slot 7, where the comparator decides.
+* Slot 0 of cycle 0 falls at 250 ns. Cycle 0 is the reset cycle and cycle 1 a plain transfer. The output
+* is read in slot 7, where the comparator decides.
+* The chains' reset cycles run without C1H, so that the plain transfer starts one step above VR1, below VCR as
+* in the converter. After a C1H transfer at 24 pF and fast the output already lies above VCR, where the
+* converter has tripped, and the plain transfer from there took op-amp B's reset plate past VDDA.
 .include benches/sensor.inc
 
 vvdda vdda 0 {vdd}
@@ -23,11 +26,11 @@ rcomp comp out_b 100
 .ends phase
 
 * integrator with op-amp B, its phases and its bias; in reset through the ck1 of cycle 0
-.subckt integrator vdda vr1 vc vo
+.subckt integrator vdda vr1 vc vo half=1
 xck1 CK1 CK1_B phase delay=250n
 xck2 CK2 CK2_B phase delay=500n start=1 hold=185.5n
 xrst RST RST_B phase pulses=0 start=1 hold=437.5n
-xhx HX HX_B phase delay=500n count=1
+xhx HX HX_B phase delay=500n count=1 pulses={half}
 vpd pd 0 0
 vpdb pdb 0 {vdd}
 iib 0 ib 10u
@@ -51,7 +54,7 @@ xopa vdda 0 vr1 sns vc ib CK2 CK2_B pd pdb opamp
 xsw vdda 0 vr1 vr2 drv sns vc cr_far cf_far CK1 CK1_B CK2 CK2_B CK2A CK2A_B cvc_switch
 xcap sns cr_far cf_far 0 cvc_caps
 cwvc vc 0 80f
-xint vdda vr1 vc vo integrator
+xint vdda vr1 vc vo integrator half=0
 .ends chain
 
 * sensor gaps for 4, 8, 16, 20 and 24 pF
