@@ -9,7 +9,7 @@ RECORDS := records/converter_records.toml
 JOBS ?= $(shell nproc)
 export PDK_ROOT
 
-.PHONY: all build sizing logic converter test clean crossings threshold-24p
+.PHONY: all build sizing logic converter test clean crossings threshold-24p flow
 
 all: build converter
 
@@ -37,6 +37,10 @@ build/ctrl/sorvane_ctrl.json: rtl/sorvane_ctrl.sv rtl/synth.tcl
 
 build/ctrl/sorvane_ctrl.spice: build/ctrl/sorvane_ctrl.json rtl/spice_netlist.py
 	$(PYTHON) rtl/spice_netlist.py $< $(CELL_SPICE) $@
+
+# stock OpenROAD flow of the control logic, outside the repository in build/flow
+flow:
+	flow/run.sh
 
 # main job: the whole converter at typical, 12 and 24 pF
 converter: build
