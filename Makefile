@@ -85,6 +85,13 @@ build/cosim/sorvane_ctrl.vvp: rtl/sorvane_ctrl_cosim.sv rtl/sorvane_ctrl.sv
 pd-midramp: logic extracted
 	signoff sim $(RECORDS) pd_midramp --corner tt --out build/signoff/pd_midramp-tt
 
+# op-amp B's second Miller plate through the integrator resets at fast, at 21 pF and 24 pF,
+# outside CI (failure note 'Reset kick on the second Miller plates')
+.PHONY: opamp-reset-kick
+opamp-reset-kick: cosim extracted
+	signoff sim $(RECORDS) opamp_reset_kick --corner fast --out build/signoff/opamp_reset_kick-fast-21p
+	signoff sim $(RECORDS) opamp_reset_kick --corner fast --at gap_um=0.368915 --out build/signoff/opamp_reset_kick-fast-24p
+
 # whole-converter records outside the sign-off run, kept in doc/cosimulation.rst
 
 build/records/top_reordered.inc: benches/top.inc
