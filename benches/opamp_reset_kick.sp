@@ -18,20 +18,20 @@ sorvane op-amp reset kick, the second miller plates and compensation nodes throu
 save v(vdda) v(xdut.rst) v(xdut.vo) v(xdut.xopb.reset_plate) v(xdut.xopb.comp) v(xdut.vc) v(xdut.ck2) v(xdut.xopa.reset_plate) v(xdut.xopa.comp)
 run
 
-* from PD release on, when every supply is up
+* from the end of the wake wait, so that the figures cover the ramps and the resets alone
 let over_b = v(xdut.xopb.reset_plate) - v(vdda)
 let over_a = v(xdut.xopa.reset_plate) - v(vdda)
 let comp_over_b = v(xdut.xopb.comp) - v(vdda)
-meas tran b_plate_max_v max v(xdut.xopb.reset_plate) from=0.3u
-meas tran b_plate_min_v min v(xdut.xopb.reset_plate) from=0.3u
-meas tran b_plate_over_vdda_v max over_b from=0.3u
-meas tran b_comp_max_v max v(xdut.xopb.comp) from=0.3u
-meas tran b_comp_min_v min v(xdut.xopb.comp) from=0.3u
-meas tran b_comp_over_vdda_v max comp_over_b from=0.3u
-meas tran a_plate_max_v max v(xdut.xopa.reset_plate) from=0.3u
-meas tran a_plate_min_v min v(xdut.xopa.reset_plate) from=0.3u
-meas tran a_plate_over_vdda_v max over_a from=0.3u
-meas tran vo_max_v max v(xdut.vo) from=0.3u
+meas tran b_plate_max_v max v(xdut.xopb.reset_plate) from=4.4u
+meas tran b_plate_min_v min v(xdut.xopb.reset_plate) from=4.4u
+meas tran b_plate_over_vdda_v max over_b from=4.4u
+meas tran b_comp_max_v max v(xdut.xopb.comp) from=4.4u
+meas tran b_comp_min_v min v(xdut.xopb.comp) from=4.4u
+meas tran b_comp_over_vdda_v max comp_over_b from=4.4u
+meas tran a_plate_max_v max v(xdut.xopa.reset_plate) from=4.4u
+meas tran a_plate_min_v min v(xdut.xopa.reset_plate) from=4.4u
+meas tran a_plate_over_vdda_v max over_a from=4.4u
+meas tran vo_max_v max v(xdut.vo) from=4.4u
 
 set wr_singlescale
 set wr_vecnames
