@@ -1,4 +1,4 @@
-* two-stage miller op-amp, nmos input, switched second miller capacitor for the reset phase
+* two-stage miller op-amp, nmos input, second miller capacitor switched in while RST is high
 * sizes from build/sizing/gmid_{tt,slow,fast}.csv (python3 sizing/opamp.py), with the tail and the pair a sixth larger
 * so that the unity-gain frequency keeps 20 MHz with the slow process at 125 C
 * drawn by layout/opamp.py; its wiring loads come from the extracted layout
@@ -26,7 +26,9 @@ xcc comp OUT cap_cmim w=46u l=46u ; 3.2 pF for 26 MHz
 xcc2 reset_plate OUT cap_cmim w=73u l=73u ; 8.0 pF, 2.5 cc
 
 * second miller capacitor, in while RST is high
-* the plate floats between reset phases and keeps its charge, so the switch closes onto the voltage it left
+* op-amp A takes RST from ck2, and op-amp B from int_rst, which is high in the ck1 after a trip (slots 0 to 2)
+* the plate floats between resets and follows OUT, so the switch closes with OUT's swing since the last reset
+* across it (failure note 'Reset kick on the second Miller plates')
 * the pmos conducts alone because comp rests at vdda less one vsg
 xmcc2 reset_plate RST_B comp VDDA sg13_hv_pmos w=20u l=0.4u ng=2 ; 320 ohm at tt, 420 ohm at slow
 xmcc2dummy comp RST comp VDDA sg13_hv_pmos w=10u l=0.4u ng=1 ; half size, takes up the switch's charge on comp

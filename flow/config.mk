@@ -24,5 +24,5 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(FLOW_CONFIG_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_CONFIG_DIR)/fastroute.tcl
 
-# decap cells placed before detailed routing break it
+# fill after routing, without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

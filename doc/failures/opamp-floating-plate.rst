@@ -22,8 +22,10 @@ solution for it.
 Fix
 ---
 
-The plate is left floating on purpose, because it then keeps the voltage that the
-last reset phase left on it and the switch closes without a kick. The testbenches
+The plate is left floating on purpose, so that it keeps the charge that the last
+reset phase left on it. Its voltage still follows the output while the switch is
+open, and the switch closes with the output's swing across it (note 'Reset kick
+on the second Miller plates'). The testbenches
 that hold RST low (opamp_ac and stability) set ``.options rshunt=1e12``, which puts
 1e12 ohm from every node to ground. The follower then converged by gmin stepping
 with the output 0.35 mV above INP, and the plate rested at 0.45 V, where the off

@@ -35,7 +35,7 @@ runs from VDDD (1.08 to 1.32 V) on the kit's sg13g2 standard cells.
 | comparator | `circuits/comparator.spice` | rppd-loaded NMOS preamp, StrongARM latch, NAND SR latch cleared in the safe state, down-shift to VDDD |
 | level_shifter | `circuits/level_shifter.spice` | VDDD to VDDA shifter with true and complement outputs |
 | power_control | `circuits/power_control.spice` | always-on part on VDDD: PD and RST_N receivers, power-down latch, sg13_hv PMOS header and clamp of the switched logic rail, power-on reset, clock gate and the isolation gates towards the shifters and FOUT |
-| control | `rtl/sorvane_ctrl.sv` | slot counter, phases, trip capture, FOUT, power-down acknowledgement, wake wait and reset; synthesised onto sg13g2 cells on the switched rail |
+| control | `rtl/sorvane_ctrl.sv` | slot counter, phases, trip capture, FOUT, power-down acknowledgement, wake wait and reset; synthesised onto sg13g2 cells on the switched rail, and placed and routed by the kit's stock OpenROAD flow (`flow/`) |
 | top | `circuits/sorvane.spice` | the converter; it instances the blocks, the power control and the control logic |
 | layout | `layout/opamp.py`, `layout/cvc_switch.py`, `layout/cvc_caps.py` | gdstk scripts of the drawn CVC core, placing the kit's PCells through KLayout; `layout/rules.py` measures the kit's LU.b and wide-line spacing rules on each GDS |
 
@@ -67,7 +67,17 @@ low ones.
 | startup | at most 4 us | 1.34 us | 1.54 us | 1.16 us |
 | threshold_error (project row, 30 samples a corner) | -35 to 35 mV | -16.0 to -3.7 mV | -11.0 to +0.8 mV | -17.2 to -4.8 mV |
 | gates_count (project row, converter_gates n_error) | -1 to 1 | +0.472 (N = 2, 2, as the RTL) | | |
-| model_step_*, logic_bench, logic_reset, flow_* | | not built yet | | |
+| cvc_noise (stretch row, estimate) | at most 2 fF | 5.27 fF | 4.47 fF | 6.46 fF |
+| flow_violations | 0 | 0 | | |
+| flow_setup_slow, flow_setup_fast | at least 0 ns | | 17.661 ns | 18.174 ns |
+| flow_hold_slow, flow_hold_fast | at least 0 ns | | 0.543 ns | 0.110 ns |
+| logic_reset | 0 | 0 | | |
+| model_step_*, logic_bench | | not built yet | | |
+
+The rows cvc_noise, flow_* and logic_reset come from runs of their benches on
+their own at commit b99a4ff (`signoff sim`), not from that CI run. The flow rows
+stand at tt in the table of signoff, and their slow and fast columns above are
+the flow's own timing corners.
 
 The step counts come from converter_12p and converter_24p, which co-simulate
 the RTL with kit cells at its boundary (note 'Co-simulated control logic'); wake,
@@ -125,8 +135,32 @@ row's point (3.3 V, 27 C, 1.2 V) is the typical corner itself. What was tried
 to shorten it is in the failure notes 'Transistor-level control logic in
 ngspice' and 'CPU time of the test run'.
 
-Open: the model, logic bench, reset test and flow. Each stands in
-`signoff/pending` with its reason.
+The control logic goes through the kit's stock OpenROAD-flow-scripts
+(`flow/run.sh`, `make flow`) with its own configuration, SDC, track pitches and
+routing adjustment under `flow/`, working outside the repository in `build/flow`
+or the sign-off run's folder. The flow repairs both the slow corner (1.08 V,
+125 C) and the fast one (1.32 V, -40 C) on the 16 MHz clock. Its setup and hold
+slacks are then timed by OpenSTA on the routed, extracted layout, one corner a
+session, with 5% early and late derates on every cell and net. The route
+violations are the detailed router's count. The reset test (`benches/logic_reset.sh`)
+runs the same Icarus testbench on the RTL and on the synthesised netlist with the
+kit's cell models. It starts from unknown flops, drives RST_N low and high with
+CLK running, and then runs through conversion, power-down and wake. Any output
+that is X or Z at any point after the release counts once, and the run fails if
+the logic never converts or never acknowledges power-down.
+
+The CVC noise is an estimate, because ngspice has no periodic noise analysis.
+cvc_noise takes `.noise` of VC in ck1 at 24 pF from 100 kHz to 1 GHz, since the
+offset stored in ck2 removes slower noise, and refers it to Cx through
+(VR2 - VR1)/C_F. To this it adds the kT/C charge left on the summing node when M5
+opens, on Cx + C_R + C_F + 5 pF. At tt the two parts are 5.19 and 0.93 fF. Most
+of the ck1 part is op-amp A's own noise over its closed-loop bandwidth. The bench
+first checks that an rppd resistor and fully-on sg13_hv switches of both types
+make 4kTR in `.noise`. Their ratios were 1.000 and 1.003 to 1.014 at every
+corner, and the estimate is printed only while they hold.
+
+Open: the model and the logic bench, and the cvc_noise stretch row is missed.
+Each stands in `signoff/pending` with its reason.
 
 ## Commands
 
@@ -145,7 +179,12 @@ output frequency F (f_khz).
 
     make test
 
-is the test command. It prints the open items of `signoff/pending`, runs the
+is the test command.
+
+    make flow
+
+runs the control logic through the stock OpenROAD flow into `build/flow` and
+prints its route violations and slacks, as the flow bench does. It prints the open items of `signoff/pending`, runs the
 tests of the measurement and layout code under `tests/`, measures the project's
 two layout rules on the drawn GDS (`make layout-rules`), and then runs
 `signoff run signoff/sorvane.toml` (the whole converter, every row at every
@@ -161,12 +200,15 @@ Records outside the sign-off run, each written to `doc/`:
     make converter-caps-high        converter_12p with every cap_cmim 8% high
     make converter-mismatch-fast    converter_12p over mismatch at fast
     make pd-midramp                 PD asserted half way up a ramp and released 5 us later
+    make opamp-reset-kick           the op-amps' second Miller plates through the integrator resets at fast
 
 ## Tools
 
 - `signoff`, the sign-off command of this machine, is a tool that the project
   needs. Its last line is the verdict, and only SIGNOFF PASS is signed off.
   SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+- OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow`) with OpenROAD
+  and KLayout, for the control logic's flow.
 - ngspice 45 with the kit's OSDI models and XSPICE's d_cosim, Icarus Verilog
   (iverilog, vvp), Yosys with read_slang, IHP SG13G2 under
   `$PDK_ROOT/ihp-sg13g2`, GNU make, and Python 3 with numpy, pytest, gdstk and
