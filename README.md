@@ -96,10 +96,12 @@ unity-gain frequency 31.9 / 38.4 / 25.9 MHz, phase margin 68.3 / 70.3 /
 DRC errors, an LVS match and the planted fault cr_in_cf_layout caught. See the note 'Layout of the CVC core'.
 
 Records outside the sign-off run (notes 'Co-simulated control logic', 'Power-down
-domains' and 'Crossings of the operating ranges'): converter_24p with two elements reordered (N = 2, +0.476)
+domains', 'Crossings of the operating ranges' and 'Reset kick on the second Miller plates'): converter_24p with two elements reordered (N = 2, +0.476)
 and with 1 kohm references (N = 1, -0.524); converter_12p with every cap_cmim
 8% high (N = 4, +0.055); converter_12p over mismatch at fast (eight samples,
--0.105 to -0.100); PD asserted 0.83 of the way up a ramp and released 5 us later (no overlap
+-0.105 to -0.100); the op-amps' second Miller plates through the integrator
+resets at fast, where op-amp B's plate rose at most 0.287 V over VDDA at 21 pF
+and no node went below VSS; PD asserted 0.83 of the way up a ramp and released 5 us later (no overlap
 of ck1 and ck2, FOUT low in power-down, the first ramp after wake a full
 2.01 cycles like the one before); and every row of the crossings met at all five (run crossings, on the
 schematic: op-amp bandwidth at least 21.5 MHz, start-up 0.97 to 1.48 us,
