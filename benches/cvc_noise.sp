@@ -1,4 +1,4 @@
-sorvane cvc noise referred to Cx at 24 pF, an estimate: .noise in ck1 plus the kT/C sampled at the end of ck2
+sorvane cvc noise referred to Cx at 24 pF, an estimate from .noise in ck1 with the kT/C sampled at the end of ck2
 .include benches/cvc_path.inc
 
 VDDA vdda 0 {vdd}

@@ -75,7 +75,7 @@ low ones.
 | model_step_*, logic_bench | | not built yet | | |
 
 The rows cvc_noise, flow_* and logic_reset come from runs of their benches on
-their own at commit b99a4ff (`signoff sim`), not from that CI run. The flow rows
+their own at commit b09ebb9 (`signoff sim`), not from that CI run. The flow rows
 stand at tt in the table of signoff, and their slow and fast columns above are
 the flow's own timing corners.
 
