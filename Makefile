@@ -14,7 +14,7 @@ RECORDS := records/converter_records.toml
 JOBS ?= $(shell nproc)
 export PDK_ROOT
 
-.PHONY: all build sizing logic converter test clean crossings threshold-24p sweep
+.PHONY: all build sizing logic converter test clean crossings threshold-24p sweep flow
 
 all: build converter
 
@@ -42,6 +42,10 @@ build/ctrl/sorvane_ctrl.json: rtl/sorvane_ctrl.sv rtl/synth.tcl
 
 build/ctrl/sorvane_ctrl.spice: build/ctrl/sorvane_ctrl.json rtl/spice_netlist.py
 	$(PYTHON) rtl/spice_netlist.py $< $(CELL_SPICE) $@
+
+# stock OpenROAD flow of the control logic, outside the repository in build/flow
+flow:
+	flow/run.sh
 
 # main job: the whole converter at typical, 12 and 24 pF
 converter: build
@@ -90,6 +94,13 @@ build/cosim/sorvane_ctrl.vvp: rtl/sorvane_ctrl_cosim.sv rtl/sorvane_ctrl.sv
 .PHONY: pd-midramp
 pd-midramp: logic extracted
 	signoff sim $(RECORDS) pd_midramp --corner tt --out build/signoff/pd_midramp-tt
+
+# op-amp B's second Miller plate through the integrator resets at fast, at 21 pF and 24 pF,
+# outside CI (failure note 'Reset kick on the second Miller plates')
+.PHONY: opamp-reset-kick
+opamp-reset-kick: cosim extracted
+	signoff sim $(RECORDS) opamp_reset_kick --corner fast --out build/signoff/opamp_reset_kick-fast-21p
+	signoff sim $(RECORDS) opamp_reset_kick --corner fast --at gap_um=0.368915 --out build/signoff/opamp_reset_kick-fast-24p
 
 # whole-converter records outside the sign-off run, kept in doc/cosimulation.rst
 
