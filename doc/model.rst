@@ -187,7 +187,7 @@ Errors referred to Cx
 Every plain transfer carries VosB and Q1/C1, so over a ramp they act as a fixed sensor error of
 C_F/(VR2 - VR1) times their sum. The gain error scales Cx - C_R and is given at 4 pF. The comparator's
 offset moves the trip once a ramp and is given at 4 pF as well. A positive figure means that the
-converter reads high.
+converter reads high. Runs model-tt-no-c1h, model-slow-no-c1h and model-fast-no-c1h, as above:
 
 .. list-table::
    :header-rows: 1
@@ -201,31 +201,61 @@ converter reads high.
      - +0.9
      - +1.5
    * - C1's switch charge
-     - +88.4
-     - +37.2
-     - +124.1
+     - +87.7
+     - +36.7
+     - +122.2
    * - gain error at 4 pF
      - +3.7
      - +0.6
-     - +2.5
+     - +2.6
    * - integrator per step, in all (step_offset_ff)
-     - +93.7
-     - +38.6
-     - +128.2
+     - +93.0
+     - +38.2
+     - +126.3
    * - comparator at 4 pF (comparator_offset_ff)
      - +0.1
      - -0.1
      - -0.2
    * - CVC offset
-     - -12.9
-     - -45.2
-     - +19.5
+     - -12.4
+     - -43.9
+     - +19.6
 
-C1's switch charge is most of the error of design review R11. The transistor step at 4 pF and tt is
-7.5% larger than the capacitor ratio's, and the model then counts N = 30 where the rule gives 32.
-A converter run on transistors counted 31 at 4 pF and tt (design review R11). The block runs drive the
-switch gates from bench sources rather than the level shifters, so the charge they measure can
-differ from the converter's by the difference in gate edges.
+C1's switch charge is most of the integrator's part of the error of design review R11, and the
+comparator's part is below 1 fF at every corner. The whole converter at 4 pF on transistors (bench
+converter_4p, runs converter_4p-tt, converter_4p-slow and converter_4p-fast, outside CI, on the
+circuit of commit 5d1e7ef) and the model at 4 pF (the sweep below) count:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - N_ratio
+     - rule
+     - N on transistors
+     - N of the model
+   * - tt
+     - 32.03
+     - 32
+     - 31, 31
+     - 30
+   * - slow
+     - 50.19
+     - 50
+     - 52, 52
+     - 51
+   * - fast
+     - 22.23
+     - 22
+     - 21, 21
+     - 20
+
+The model counts one step fewer than the transistors at every corner, so its per-step error is
+larger than the converter's by about 1/N of a step. The block runs drive the switch gates from bench
+sources with 2 ns edges rather than through the level shifters, so the charge they measure can
+differ from the converter's by the difference in gate edges. At slow the CVC's offset (-43.9 fF)
+outweighs the integrator's part (+38.2 fF), so the steps are smaller than the ratio's and both the
+model and the converter count above the rule.
 
 Sweep
 -----
