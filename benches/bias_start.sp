@@ -7,7 +7,7 @@ vvddd vddd 0 {vddd}
 * bias_pd from the logic through its own shifter, asserted 12 to 16 us
 vpd pd_src 0 pulse(0 {vddd} 12u 2n 2n 4u 100u)
 rpd pd_src pd_in 100
-xshift vdda 0 vddd pd_in pd pd_b level_shifter
+xshift vdda 0 vddd pd_in pd pd_b 0 0 level_shifter
 
 xdut vdda 0 pd pd_b iba ibb ibc bias
 

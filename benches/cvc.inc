@@ -2,12 +2,12 @@
 .include benches/sensor.inc
 
 .subckt cvc_path vdda vss vddd vr1 vr2 d_ck1 d_ck2 d_ck2a d_rst d_hx d_pd cx_drv cx_sns vc
-XLS1 vdda vss vddd d_ck1 CK1 CK1_B level_shifter
-XLS2 vdda vss vddd d_ck2 CK2 CK2_B level_shifter
-XLS2A vdda vss vddd d_ck2a CK2A CK2A_B level_shifter
-XLSR vdda vss vddd d_rst RST RST_B level_shifter
-XLSH vdda vss vddd d_hx HX HX_B level_shifter
-XLSP vdda vss vddd d_pd PDA PDA_B level_shifter
+XLS1 vdda vss vddd d_ck1 CK1 CK1_B vss vss level_shifter
+XLS2 vdda vss vddd d_ck2 CK2 CK2_B vss vss level_shifter
+XLS2A vdda vss vddd d_ck2a CK2A CK2A_B vss vss level_shifter
+XLSR vdda vss vddd d_rst RST RST_B vss vss level_shifter
+XLSH vdda vss vddd d_hx HX HX_B vss vss level_shifter
+XLSP vdda vss vddd d_pd PDA PDA_B vss vss level_shifter
 XBIAS vdda vss PDA PDA_B IBA IBB IBC bias
 XOPA vdda vss vr1 cx_sns vc IBA CK2 CK2_B PDA PDA_B opamp
 XSW vdda vss vr1 vr2 cx_drv cx_sns vc CR_FAR CF_FAR CK1 CK1_B CK2 CK2_B CK2A CK2A_B cvc_switch

@@ -7,7 +7,7 @@ vvddd vddd 0 {vddd}
 vin in_src 0 pulse(0 {vddd} 100n 2n 2n 248n 500n)
 rin in_src in 100
 
-xdut vdda 0 vddd in out out_b level_shifter
+xdut vdda 0 vddd in out out_b 0 0 level_shifter
 
 * gates of one transmission gate at its largest
 cout out 0 0.5p

@@ -1,5 +1,5 @@
 * sorvane level_shifter
-.subckt level_shifter VDDA VSS VDDD IN OUT OUT_B
+.subckt level_shifter VDDA VSS VDDD IN OUT OUT_B HOLD_LOW HOLD_HIGH
 
 * input complement on vddd
 xinvn in_b IN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; drives one pull-down gate, about 10 fF
@@ -10,6 +10,12 @@ xpulln level_b IN VSS VSS sg13_hv_nmos w=7.6u l=0.45u ng=2 ; 4x the n/p ratio of
 xpullp level in_b VSS VSS sg13_hv_nmos w=7.6u l=0.45u ng=2
 xloadn level_b level VDDA VDDA sg13_hv_pmos w=0.3u l=0.45u ng=1 ; as in the kit level-up cell
 xloadp level level_b VDDA VDDA sg13_hv_pmos w=0.3u l=0.45u ng=1
+
+* hold while vddd is absent
+* With VDDD at 0 V both pull-downs are off and the latch keeps any state, so these set it from the
+* VDDA side. HOLD_LOW holds OUT low and HOLD_HIGH holds it high. The unused one is tied to VSS.
+xholdl level HOLD_LOW VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; full VDDA drive, ten times the load pmos
+xholdh level_b HOLD_HIGH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * out from level_b
 * The first inverter of each chain trips low, so it answers late to the fast

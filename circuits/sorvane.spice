@@ -11,14 +11,19 @@ XPWR VDDD VSS VDDS CLK RST_N PD core_clk core_rst_n core_pd pd_ack ready
 + c_ck1 c_ck2 c_ck2a c_int_rst c_hx c_cmp_clk c_bias_pd c_fout
 + d_ck1 d_ck2 d_ck2a d_int_rst d_hx d_cmp_clk d_bias_pd FOUT power_control
 
-* level shifters, one a phase
-XLSCK1 VDDA VSS VDDD d_ck1 CK1 CK1_B level_shifter
-XLSCK2 VDDA VSS VDDD d_ck2 CK2 CK2_B level_shifter
-XLSCK2A VDDA VSS VDDD d_ck2a CK2A CK2A_B level_shifter
-XLSRST VDDA VSS VDDD d_int_rst RST RST_B level_shifter
-XLSHX VDDA VSS VDDD d_hx HX HX_B level_shifter
-XLSCMP VDDA VSS VDDD d_cmp_clk CMP CMP_B level_shifter
-XLSPD VDDA VSS VDDD d_bias_pd PDA PDA_B level_shifter
+* vddd detector
+* HOLD is high while VDDD is absent and sets every shifter to the safe state, so either supply may come
+* first and VDDD may be switched off with VDDA up
+XVDDDET VDDA VSS VDDD HOLD vddd_detector
+
+* level shifters, one a phase, each held at its safe level
+XLSCK1 VDDA VSS VDDD d_ck1 CK1 CK1_B HOLD VSS level_shifter
+XLSCK2 VDDA VSS VDDD d_ck2 CK2 CK2_B VSS HOLD level_shifter
+XLSCK2A VDDA VSS VDDD d_ck2a CK2A CK2A_B VSS HOLD level_shifter
+XLSRST VDDA VSS VDDD d_int_rst RST RST_B VSS HOLD level_shifter
+XLSHX VDDA VSS VDDD d_hx HX HX_B HOLD VSS level_shifter
+XLSCMP VDDA VSS VDDD d_cmp_clk CMP CMP_B HOLD VSS level_shifter
+XLSPD VDDA VSS VDDD d_bias_pd PDA PDA_B VSS HOLD level_shifter
 
 * bias
 XBIAS VDDA VSS PDA PDA_B IBA IBB IBC bias
@@ -51,4 +56,5 @@ CWHXB HX_B VSS 20f
 CWVC VC VSS 80f
 CWVO VO VSS 50f
 CWTRIP TRIP VSS 20f
+CWHOLD HOLD VSS 50f
 .ends sorvane
