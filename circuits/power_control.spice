@@ -46,18 +46,26 @@ XPOR CORE_RST_N por_d rst_b VDDD VSS sg13g2_nor2_1 ; drives the two flops of the
 XCLKGATE CORE_CLK CLK sleep_b VDDD VSS sg13g2_and2_1 ; drives the clock pins of the logic's 18 flops and one inverter, unbuffered
 
 * isolation enable, released once the logic reports its reset done
-XISO iso READY CORE_RST_N sleep_b VDDD VSS sg13g2_nand3_1 ; smallest cells: each drives four isolation gates
+XISO iso READY CORE_RST_N sleep_b VDDD VSS sg13g2_nand3_1 ; smallest cells, the nand3 drives the inverter and the delay RC
 XISOB iso_b iso VDDD VSS sg13g2_inv_1
+
+* late enable of the or isolation
+* At reset entry the logic drops ck1 and ck2 together, so the OR gates must raise ck2 only after the AND
+* gates have cut ck1. An RC of rppd and cap_cmim delays their enable by about 5 ns, which covers the
+* skew of the shifters at every corner. lv delay cells would leak in power-down.
+XRISO iso iso_rc VSS rppd w=1u l=51u b=0 ; one leg of 13 kohm
+XCISO iso_rc VSS cap_cmim w=18u l=18u ; 0.5 pF, 6.5 ns with the resistor
+XISOLATE iso_late iso_rc VDDD VSS sg13g2_buf_1 ; smallest buffer, drives four isolation gates
 
 * isolation gates, OR where the safe level is high and AND where it is low; the smallest cells, as each
 * drives one level-shifter input
 XISOCK1 CK1 C_CK1 iso_b VDDD VSS sg13g2_and2_1
-XISOCK2 CK2 C_CK2 iso VDDD VSS sg13g2_or2_1
-XISOCK2A CK2A C_CK2A iso VDDD VSS sg13g2_or2_1
-XISORST INT_RST C_INT_RST iso VDDD VSS sg13g2_or2_1
+XISOCK2 CK2 C_CK2 iso_late VDDD VSS sg13g2_or2_1
+XISOCK2A CK2A C_CK2A iso_late VDDD VSS sg13g2_or2_1
+XISORST INT_RST C_INT_RST iso_late VDDD VSS sg13g2_or2_1
 XISOHX HX C_HX iso_b VDDD VSS sg13g2_and2_1
 XISOCMP CMP_CLK C_CMP_CLK iso_b VDDD VSS sg13g2_and2_1
-XISOBIAS BIAS_PD C_BIAS_PD iso VDDD VSS sg13g2_or2_1
+XISOBIAS BIAS_PD C_BIAS_PD iso_late VDDD VSS sg13g2_or2_1
 
 * FOUT isolation and pad driver in one cell
 XISOFOUT FOUT C_FOUT iso_b VDDD VSS sg13g2_and2_2 ; 15 ns edges into 5 pF, 38 nA where a buf_8 leaks 150 nA
