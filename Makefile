@@ -81,6 +81,12 @@ build/cosim/sorvane_ctrl.vvp: rtl/sorvane_ctrl_cosim.sv rtl/sorvane_ctrl.sv
 pd-midramp: logic extracted
 	signoff sim $(RECORDS) pd_midramp --corner tt --out build/signoff/pd_midramp-tt
 
+# reset entry: RST_N pulsed low for 100 ns in a ck1 phase at 12 pF and the typical corner, outside CI; the
+# post step prints the largest overlap of ck1 and ck2 at the shifter outputs and fails on a broken check
+.PHONY: rst-midramp
+rst-midramp: cosim extracted
+	signoff sim $(RECORDS) rst_midramp --corner tt --out build/signoff/rst_midramp-tt
+
 # whole-converter records outside the sign-off run, kept in doc/cosimulation.rst
 
 build/records/top_reordered.inc: benches/top.inc
