@@ -14,7 +14,7 @@ xloadp level level_b VDDA VDDA sg13_hv_pmos w=0.3u l=0.45u ng=1
 * hold while vddd is absent
 * With VDDD at 0 V both pull-downs are off and the latch keeps any state, so these set it from the
 * VDDA side. HOLD_LOW holds OUT low and HOLD_HIGH holds it high. The unused one is tied to VSS.
-xholdl level HOLD_LOW VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; full VDDA drive, ten times the load pmos
+xholdl level HOLD_LOW VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; full VDDA drive, seven times the load pmos
 xholdh level_b HOLD_HIGH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * out from level_b
