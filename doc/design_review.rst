@@ -6,7 +6,8 @@ specification, its locked limits and the architecture. A second reading of the
 architecture and the specification added cases S1 and S2. The first cut was then
 run and read, and the change that followed it (the control logic behind a
 header, the RTL co-simulated in the step-count testbenches) was reviewed once
-more, which added R1 to R7. The table keeps each finding that held, the fix taken
+more, which added R1 to R7, and a review of the corners and the drawn core added
+R8 to R16. The table keeps each finding that held, the fix taken
 and what covers it now. A covering row that is not yet met, or a part not yet
 built, is named as such and stands in the pending list.
 
@@ -177,3 +178,25 @@ built, is named as such and stands in the pending list.
      - opamp_ugbw_crossing (at least 20 MHz on the schematic, 21.5 MHz at
        slow_hot, run crossings); opamp_ugbw on the extracted op-amp in
        signoff/cvc_core.toml.
+   * - R8
+     - blocking
+     - With VDDA and the references up and VDDD at 0 V, both nodes of every
+       level shifter's latch rise, OUT and OUT_B are both low, every
+       transmission gate's PMOS conducts and VR2 drives VR1, and the bias
+       power-down input is undefined.
+     - A VDDD detector on VDDA holds every shifter at its phase's safe level
+       while VDDD is absent, with no static current (failure note 'Level
+       shifters with VDDD absent').
+     - the project's rows vddd_absent_vdda, vddd_absent_vr1, vddd_absent_vr2
+       and vddd_absent_vcr at every corner at 125 C, met (VDDA 0.089, 0.038
+       and 0.263 uA at tt, slow and fast, runs vddd_absent-*), recorded in
+       the note on the power-down domains.
+   * - R12
+     - minor
+     - At reset entry ck2 rose through the OR isolation one inverter before
+       ck1 fell through the AND isolation, so the shifter outputs overlapped
+       for a moment.
+     - The OR isolation takes its enable through an RC of about 5 ns, so ck1
+       is off before ck2 is on.
+     - make rst-midramp at tt (overlap 0.018 V, gap 4.89 ns), recorded in the
+       note on the power-down domains.

@@ -5,7 +5,7 @@ The control logic sits on a switched rail, VDDS, behind an sg13_hv PMOS
 header, so that its lv cells leak nothing in power-down. What must stay alive
 while the rail is down sits in the always-on power control on VDDD
 (``circuits/power_control.spice``). The analog blocks and the level shifters
-are on VDDA.
+and the VDDD detector are on VDDA.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ are on VDDA.
      - the synthesised control logic
    * - analog
      - VDDA
-     - every analog block and the level shifters
+     - every analog block, the level shifters and the VDDD detector
 
 Sequence
 --------
@@ -67,11 +67,137 @@ current (design review R2).
      - and2_1 with iso_b
    * - ck2, ck2a, int_rst, bias_pd
      - high
-     - or2_1 with iso
+     - or2_1 with iso, delayed by about 5 ns
    * - FOUT
      - low
      - and2_2 with iso_b, which is also the pin's driver (15 ns edges into
        5 pF)
+
+Reset entry
+-----------
+
+RST_N low resets the logic asynchronously. The logic then drops ck1 and holds
+ck2 low, and the isolation raises ck2, ck2a, int_rst and bias_pd. The OR gates
+take their enable from iso through an RC of one 13 kohm rppd leg and 0.5 pF
+of cap_cmim and a buf_1, while the AND gates take iso_b from an inverter, so
+ck1 is off at the shifter outputs before ck2 turns on (design review R12).
+Entry into and release from power-down are not affected, because the logic's
+outputs already hold the safe levels when the isolation closes or opens.
+
+``make rst-midramp`` runs the whole converter at 12 pF at tt with the RTL
+co-simulated and pulses RST_N low for 100 ns, 95 ns into a ck1 phase of the
+second ramp. The figures are taken at the shifter outputs. Overlap is the
+highest level that CK1 and CK2 reach together, complement the lowest level
+that CK1_B and CK2_B reach together, and gap the time from CK1 falling to CK2
+rising, each at VDDA/2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - commit
+     - overlap (V)
+     - complement (V)
+     - gap (ns)
+   * - rst_midramp-tt-before
+     - f2dbed9
+     - 1.694
+     - 1.587
+     - -0.04
+   * - rst_midramp-tt
+     - 3c55f6e
+     - 0.018
+     - 3.242
+     - 4.89
+
+Supply order
+------------
+
+Either supply may come up first, and VDDD may be switched off while VDDA stays
+up. Without VDDD every shifter input and its complement are at 0 V, so a
+shifter's latch has no pull-down on and cannot follow the isolation (failure
+note 'Level shifters with VDDD absent'). The VDDD detector
+(``circuits/vddd_detector.spice``) on VDDA drives HOLD high while VDDD is
+absent. HOLD turns on an NMOS beside one pull-down of each shifter, which sets
+its latch to the safe level of the table above with no static current, so the
+bias is off and the comparator cleared as in power-down.
+
+The detector senses VDDD on the gate of an sg13_hv NMOS. Its pull-up is a
+VDDD-gated PMOS below two diode-connected PMOS, so that with VDDD up it draws
+only a few nA, and a keeper takes its output to the rail once the output
+inverter trips. The thresholds have about 0.2 V of hysteresis. In a deck of
+the detector alone with VDDD ramped over 20 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - release (V)
+     - hold (V)
+     - current with VDDD up (nA)
+   * - tt, 27 C
+     - 0.72
+     - 0.50
+     - 5.2
+   * - ss, 3.0 V, -40 C
+     - 0.80
+     - 0.52
+     - 0.07
+   * - ss, 3.0 V, 125 C
+     - 0.71
+     - 0.44
+     - 5.2
+   * - ff, 3.6 V, 125 C
+     - 0.61
+     - 0.38
+     - 31
+
+Release is the VDDD level at which HOLD falls as VDDD rises, and hold the
+level at which it rises again as VDDD falls.
+
+The vddd_absent testbench runs the whole converter at 24 pF with the logic as
+transistors, holds VDDD, the pin drivers' supply and so CLK at 0 V, ramps
+VDDA and the references, and averages each current over the last microsecond
+of 4 us. At 125 C, against the project's rows of 1 uA each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - commit
+     - VDDA (uA)
+     - VR1 (uA)
+     - VR2 (uA)
+     - VCR (uA)
+     - CPU (s)
+   * - vddd_absent-tt-before
+     - f2dbed9
+     - 283.5
+     - 1488
+     - 1488
+     - 0.0003
+     - 106
+   * - vddd_absent-tt-step10n
+     - 3c55f6e
+     - 0.089
+     - 0.040
+     - 0.022
+     - 0.0003
+     - 114
+   * - vddd_absent-slow
+     - 3c55f6e
+     - 0.038
+     - 0.017
+     - 0.008
+     - 0.0003
+     - 109
+   * - vddd_absent-fast
+     - 3c55f6e
+     - 0.263
+     - 0.111
+     - 0.068
+     - 0.0004
+     - 117
 
 Sizes chosen for leakage
 ------------------------
