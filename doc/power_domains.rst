@@ -89,7 +89,8 @@ co-simulated and pulses RST_N low for 100 ns, 95 ns into a ck1 phase of the
 second ramp. The figures are taken at the shifter outputs. Overlap is the
 highest level that CK1 and CK2 reach together, complement the lowest level
 that CK1_B and CK2_B reach together, and gap the time from CK1 falling to CK2
-rising, each at VDDA/2:
+rising, each at VDDA/2. The run marked before is the same testbench on commit
+f2dbed9:
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +126,7 @@ bias is off and the comparator cleared as in power-down.
 The detector senses VDDD on the gate of an sg13_hv NMOS. Its pull-up is a
 VDDD-gated PMOS below two diode-connected PMOS, so that with VDDD up it draws
 only a few nA, and a keeper takes its output to the rail once the output
-inverter trips. The thresholds have about 0.2 V of hysteresis. In a deck of
+inverter trips. The thresholds have 0.22 to 0.28 V of hysteresis. In a deck of
 the detector alone with VDDD ramped over 20 us:
 
 .. list-table::
@@ -158,7 +159,8 @@ level at which it rises again as VDDD falls.
 The vddd_absent testbench runs the whole converter at 24 pF with the logic as
 transistors, holds VDDD, the pin drivers' supply and so CLK at 0 V, ramps
 VDDA and the references, and averages each current over the last microsecond
-of 4 us. At 125 C, against the project's rows of 1 uA each:
+of 4 us. The run marked before is the same testbench on commit f2dbed9. At
+125 C, against the project's rows of 1 uA each:
 
 .. list-table::
    :header-rows: 1
@@ -257,6 +259,10 @@ and averages both supplies once the header is off and VDDS has settled. At
 Entry is the time from the PD request to the header's turn-off. The time is
 the wall time of each run folder with eight single-thread runs sharing eight
 cores, within the 10 CPU-minute aim.
+
+The VDDD detector and the buffer of the delayed OR enable add to these figures.
+At fast, on commit 3c55f6e, the total was 0.782 uA, of which 0.301 uA on VDDA
+and 0.482 uA on VDDD (run powerdown-fast, 330 CPU s).
 
 PD in the middle of a ramp
 --------------------------
