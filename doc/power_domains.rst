@@ -90,7 +90,8 @@ second ramp. The figures are taken at the shifter outputs. Overlap is the
 highest level that CK1 and CK2 reach together, complement the lowest level
 that CK1_B and CK2_B reach together, and gap the time from CK1 falling to CK2
 rising, each at VDDA/2. The run marked before is the same testbench on commit
-f2dbed9:
+f2dbed9, and the slow and fast runs were made with the same command at those
+corners (108, 111 and 114 CPU s at tt, slow and fast):
 
 .. list-table::
    :header-rows: 1
@@ -110,6 +111,16 @@ f2dbed9:
      - 0.018
      - 3.242
      - 4.89
+   * - rst_midramp-slow
+     - 3c55f6e
+     - 0.009
+     - 2.945
+     - 6.30
+   * - rst_midramp-fast
+     - 3c55f6e
+     - 0.018
+     - 3.576
+     - 4.10
 
 Supply order
 ------------
