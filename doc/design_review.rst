@@ -199,5 +199,4 @@ built, is named as such and stands in the pending list.
      - The OR isolation takes its enable through an RC of about 5 ns, so ck1
        is off before ck2 is on.
      - make rst-midramp at tt (overlap 0.018 V, gap 4.89 ns, and 4.10 ns at
-       fast), recorded in the
-       note on the power-down domains.
+       fast), recorded in the note on the power-down domains.
