@@ -1,6 +1,6 @@
 sorvane RST_N pulsed low for 100 ns in the middle of a ramp, Cx = 12 pF, control logic co-simulated
-* PD is released at 300 ns; RST_N falls at 5.88 us, half way through a ck1 phase of the second ramp, and rises
-* 100 ns later
+* PD is released at 300 ns. RST_N falls at 5.88 us, half way through a ck1 phase of the second ramp, and
+* rises 100 ns later.
 .param pd_release=0.3u pd_return=1 rref=50
 .param gap_um=0.73783
 .param rst_fall=5.88u rst_width=100n
