@@ -15,10 +15,11 @@ sorvane converter at Cx = 24 pF with the control logic as transistors
 * benches at logic edges'), and adds under 20 nA to the supply current; cshunt gives every node 1 fF
 * to ground, a stand-in for the wiring that no node of a chip lacks, without which the slow process
 * stopped at a clock edge with a too-small time step (failure note 'Time-step stops at the logic's
-* inputs at slow'); trtol 10 in place of 7 took a tenth less CPU time on a cut deck, and the six runs
-* gave the same figures within 0.5 uA of supply current (failure note 'Transistor-level control
-* logic in ngspice')
-.options method=gear chgtol=1e-17 klu rshunt=1e12 cshunt=1e-15 trtol=10
+* inputs at slow'). trtol stays at its default of 7. With 10, which had taken a tenth less CPU time,
+* the typical run stopped with a too-small time step at a CLK edge 1.88 us in once the VDDD detector
+* and the delayed OR enable were added, and a copy without the delay stopped 0.30 us in with only its
+* end time shortened (runs converter_gates-tt and converter_gates-tt-norc).
+.options method=gear chgtol=1e-17 klu rshunt=1e12 cshunt=1e-15
 
 .csparam fout_half={vddd/2}
 .tran 1n 7.9u 0 5n

@@ -75,9 +75,12 @@ the RTL with kit cells at its boundary (note 'Co-simulated control logic'); wake
 supply_current and gates_count from converter_gates, with the synthesised
 logic as transistors. converter_gates gives every node 1 fF to ground, without
 which it stopped with a too-small time step at the slow process (failure note
-'Time-step stops at the logic's inputs at slow'), and runs with trtol = 10,
+'Time-step stops at the logic's inputs at slow'), and ran with trtol = 10,
 which cut its run time by about a tenth with the same wake times and counts
 and supply currents within 0.5 uA (runs converter_gates-trtol10 and sorvane).
+It now runs with the default trtol of 7 again, because with 10 the typical run
+stopped with a too-small time step once the VDDD detector was added (1497 CPU s
+at tt with 7, run converter_gates-tt-trtol7).
 
 The drawn CVC core is judged on its own by `signoff run signoff/cvc_core.toml`
 (DRC, LVS and the op-amp and CVC rows on the extracted netlists; run
