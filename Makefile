@@ -102,6 +102,12 @@ opamp-reset-kick: cosim extracted
 	signoff sim $(RECORDS) opamp_reset_kick --corner fast --out build/signoff/opamp_reset_kick-fast-21p
 	signoff sim $(RECORDS) opamp_reset_kick --corner fast --at gap_um=0.368915 --out build/signoff/opamp_reset_kick-fast-24p
 
+# reset entry: RST_N pulsed low for 100 ns in a ck1 phase at 12 pF and the typical corner, outside CI; the
+# post step prints the largest overlap of ck1 and ck2 at the shifter outputs and fails on a broken check
+.PHONY: rst-midramp
+rst-midramp: cosim extracted
+	signoff sim $(RECORDS) rst_midramp --corner tt --out build/signoff/rst_midramp-tt
+
 # whole-converter records outside the sign-off run, kept in doc/cosimulation.rst
 
 build/records/top_reordered.inc: benches/top.inc

@@ -33,7 +33,8 @@ runs from VDDD (1.08 to 1.32 V) on the kit's sg13g2 standard cells.
 | int_switch | `circuits/int_switch.spice` | sampling, transfer and offset-storing reset switches of the integrator, with the half-C1 branch |
 | int_caps | `circuits/int_caps.spice` | C1 = 10, C1H = 5 and C2 = 16 units of 0.25 pF, common centroid |
 | comparator | `circuits/comparator.spice` | rppd-loaded NMOS preamp, StrongARM latch, NAND SR latch cleared in the safe state, down-shift to VDDD |
-| level_shifter | `circuits/level_shifter.spice` | VDDD to VDDA shifter with true and complement outputs |
+| level_shifter | `circuits/level_shifter.spice` | VDDD to VDDA shifter with true and complement outputs, held at its safe level while VDDD is absent |
+| vddd_detector | `circuits/vddd_detector.spice` | VDDD-present detector on VDDA, whose HOLD output sets every shifter to the safe state |
 | power_control | `circuits/power_control.spice` | always-on part on VDDD: PD and RST_N receivers, power-down latch, sg13_hv PMOS header and clamp of the switched logic rail, power-on reset, clock gate and the isolation gates towards the shifters and FOUT |
 | control | `rtl/sorvane_ctrl.sv` | slot counter, phases, trip capture, FOUT, power-down acknowledgement, wake wait and reset; synthesised onto sg13g2 cells on the switched rail, and placed and routed by the kit's stock OpenROAD flow (`flow/`) |
 | top | `circuits/sorvane.spice` | the converter; it instances the blocks, the power control and the control logic |
@@ -84,9 +85,12 @@ the RTL with kit cells at its boundary (note 'Co-simulated control logic'); wake
 supply_current and gates_count from converter_gates, with the synthesised
 logic as transistors. converter_gates gives every node 1 fF to ground, without
 which it stopped with a too-small time step at the slow process (failure note
-'Time-step stops at the logic's inputs at slow'), and runs with trtol = 10,
+'Time-step stops at the logic's inputs at slow'), and ran with trtol = 10,
 which cut its run time by about a tenth with the same wake times and counts
 and supply currents within 0.5 uA (runs converter_gates-trtol10 and sorvane).
+It now runs with the default trtol of 7 again, because with 10 the typical run
+stopped with a too-small time step once the VDDD detector was added (1497 CPU s
+at tt with 7, run converter_gates-tt-trtol7).
 
 The drawn CVC core is judged on its own by `signoff run signoff/cvc_core.toml`
 (DRC, LVS and the op-amp and CVC rows on the extracted netlists; run
@@ -206,6 +210,7 @@ Records outside the sign-off run, each written to `doc/`:
     make pd-midramp                 PD asserted half way up a ramp and released 5 us later
     make sweep                      the model bench at each corner and the model from 4 to 24 pF, into doc/model_sweep.rst
     make opamp-reset-kick           the op-amps' second Miller plates through the integrator resets at fast
+    make rst-midramp                RST_N pulsed low for 100 ns in a ck1 phase, the overlap of ck1 and ck2
 
 ## Tools
 
