@@ -57,4 +57,10 @@ xmoffn vbn PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xmoffnc vbnc PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xmoffs start PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
+* estimated wire loads
+cwvbp vbp VSS 10f
+cwvpc vpc VSS 5f
+cwvbn vbn VSS 3f
+cwvbnc vbnc VSS 3f
+cwstart start VSS 2f
 .ends bias

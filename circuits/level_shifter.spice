@@ -35,4 +35,9 @@ xb2p b2 b1 VDDA VDDA sg13_hv_pmos w=2.5u l=0.4u ng=1
 xb3n OUT_B b2 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2
 xb3p OUT_B b2 VDDA VDDA sg13_hv_pmos w=10u l=0.4u ng=2
 
+* estimated wire loads
+cwlevel level VSS 2f
+cwlevelb level_b VSS 2f
+cwa2 a2 VSS 3f
+cwb2 b2 VSS 3f
 .ends level_shifter

@@ -20,4 +20,7 @@ xmpresp present lost VDDA VDDA sg13_hv_pmos w=0.3u l=2u ng=1 ; weak, so it trips
 xmholdn HOLD present VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xmholdp HOLD present VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 ; drives the seven hold gates and their wire
 
+* estimated wire loads
+cwlost lost VSS 2f
+cwpresent present VSS 2f
 .ends vddd_detector
