@@ -146,12 +146,15 @@ built, is named as such and stands in the pending list.
      - With the RTL in Icarus the rail's turn-on, the power-on reset and the
        isolation release are never simulated on transistors, so the wake row
        would pass on a model of them.
-     - The wake and supply_current rows read converter_gates, with the logic
-       as transistors from power-down through wake and two ramps at 24 pF.
-     - wake and supply_current, met at every corner (run sorvane), after
-       every node of the bench was given 1 fF to ground (failure note
-       'Time-step stops at the logic's inputs at slow'); the project's row
-       gates_count at tt, met.
+     - The supply_current row and the project's row gates_count read
+       converter_gates, with the logic as transistors from power-down through
+       wake and two ramps at 24 pF. The wake row reads the co-simulated
+       converter_24p, which gave the transistor logic's wake figure to 1 ns at
+       tt, slow and fast (4.990, 4.994 and 4.488 us), as R15 amends.
+     - supply_current and gates_count at the supply point of every process
+       corner, after every node of the bench was given 1 fF to ground
+       (failure note 'Time-step stops at the logic's inputs at slow'); wake
+       at every corner.
    * - R5
      - minor
      - The always-on domain was estimated at 0.40 uA at fast and 125 C, over
@@ -192,6 +195,39 @@ built, is named as such and stands in the pending list.
        and vddd_absent_vcr at every corner at 125 C, met (VDDA 0.089, 0.038
        and 0.263 uA at tt, slow and fast, runs vddd_absent-*), recorded in
        the note on the power-down domains.
+   * - R9
+     - major
+     - In power-down the op-amps' outputs are off, so VC, VO, the summing nodes
+       and C1's plates float, and no testbench woke from nodes that drifted
+       to a rail.
+     - None needed: the eight-cycle wake wait holds int_rst, and the op-amps
+       settle the nodes to VR1 before the first ramp. The nodes are left
+       untied in power-down.
+     - converter_24p_nodes_low and converter_24p_nodes_high at tt (records,
+       outside CI), with the six nodes held at ground or at VDDA until 20 ns
+       before PD release: wake 4.990 us and N = 2, 2 in both, as in
+       converter_24p; recorded in the note on the power-down domains.
+   * - R10
+     - major
+     - The step-count rows allow plus or minus one, so a lost step passes: at
+       24 pF N = 1 against a ratio of 1.524 gives -0.524.
+     - The converter testbenches also print rule_error, the count less the
+       design rule's integer ceil(N_ratio - 0.5), and the sweep prints the
+       same for the model.
+     - project rows steps_12p_rule and steps_24p_rule (0 is met) at every
+       corner; the rule column of the model sweep.
+   * - R11
+     - major
+     - At 4 pF and tt the count is 31 where the rule gives 32, so the
+       effective step is larger than the ratio's, and the threshold runs trip
+       early.
+     - No circuit change. The model's block runs split the error into the
+       integrator's per-step part (op-amp B's offset, C1's switch charge, gain
+       error) and the comparator's part, each referred to Cx in fF.
+     - model bench at every corner (step_offset_ff, comparator_offset_ff);
+       converter_4p at tt, slow and fast (records, outside CI: N = 31, 52 and
+       21 against rules of 32, 50 and 22); both in the note on the model and in
+       the datasheet.
    * - R12
      - minor
      - At reset entry ck2 rose through the OR isolation one inverter before
@@ -201,3 +237,49 @@ built, is named as such and stands in the pending list.
        is off before ck2 is on.
      - make rst-midramp at tt (overlap 0.018 V, gap 4.89 ns, and 4.10 ns at
        fast), recorded in the note on the power-down domains.
+   * - R13
+     - minor
+     - cmp_clk rose as ck2 fell, while the threshold testbench compared at
+       least 100 ns later.
+     - cmp_clk rises on the falling CLK edge inside slot 7, half a slot after
+       the transfer switches open, and the threshold and comparator
+       testbenches clock the comparator at that time.
+     - threshold_error at every corner over mismatch; comparator testbench;
+       the logic bench's phase checks.
+   * - R14
+     - minor
+     - Op-amp B's reset switch injects 4 to 7 pC, and at fast its floating
+       plate may pass VDDA. The comment on the second Miller capacitor named
+       the wrong phase.
+     - The comment is corrected (the switch is closed while RST is high: ck2
+       for op-amp A, the reset ck1 after a trip for op-amp B). The run shows
+       no junction forward-biased by 0.3 V within the converter's range, with
+       13 mV to spare at 21 pF; the plate passes VDDA by 0.38 V only in a
+       transfer above VCR that the converter never makes, which the model
+       testbench avoids by starting its judged transfer below VCR.
+     - opamp_reset_kick at fast (make opamp-reset-kick, record outside CI),
+       in the failure note 'Reset kick on the second Miller plates'.
+   * - R15
+     - major
+     - Record configurations sat in signoff/ unrun by CI, make crossings
+       passed on a failed run, the README's make failed on a fresh machine,
+       the kit came from a machine path, and the test run took 224 CPU
+       minutes.
+     - Record configurations are in records/, make crossings fails with its
+       run, the README's first command installs the Python packages from
+       requirements.txt, the Makefile and scripts stop with an error when
+       PDK_ROOT is unset, .ci/run checks every program it calls, klayout and
+       openroad included, and converter_gates runs only at the supply point.
+     - .ci/run on a fresh clone with an empty HOME; the CPU time of that run
+       in the README.
+   * - R16
+     - minor
+     - Wire loads were missing on IBA, IBB, IBC, PDA, PDA_B, CMP and CMP_B,
+       and the crossing runs simulated the drawn cells as schematics.
+     - Estimated loads on every top net between blocks (bias lines, enables,
+       references, the far plates between the drawn cells and the isolation
+       outputs), and the crossings configuration takes the drawn core from
+       its extraction.
+     - every whole-converter row (converter_24p at tt unchanged with the
+       loads: N = 2, 2, wake 4.990 us, run converter_24p-tt-wireloads); make
+       crossings (record, outside CI).

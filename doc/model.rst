@@ -176,7 +176,7 @@ below VCR, as every plain transfer of the converter does. With C1H in, the plain
 fast ran from 2.16 to 2.52 V, above VCR where the converter has already tripped, and fell 2.4% short
 of the model (run model-fast, commit 25d8611). There the floating plate of op-amp B's reset Miller
 capacitor, which rests at 3.16 V after the reset and follows VO, reached 3.98 V, and the junction of
-its switch conducted (design review R14, and the failure note on op-amp B's reset plate).
+its switch conducted (design review R14, and the failure note 'Reset kick on the second Miller plates').
 
 The model's step is a straight line in Cx by construction, so the stretch row model_linearity
 reads only the rounding of the step (below 1e-6 %).
