@@ -304,3 +304,18 @@ outputs and FOUT:
    * - the first ramp after wake a full one
      - 2.01 cycles, the same as the ramp before the assertion
      - pass
+
+Wake from drifted nodes
+-----------------------
+
+In power-down the op-amps' outputs are off, so VC, VO, the summing nodes
+(CX_SNS and XB) and C1's plates float for as long as power-down lasts. Two
+runs wake the converter at 24 pF and tt after 2 us in power-down with VDDA
+up, with those six nodes held at one rail through 100 ohm switches that open
+20 ns before PD release (``benches/drifted_nodes.inc``, runs
+converter_24p-tt-nodes-low and converter_24p-tt-nodes-high, decks of commit 5d1e7ef, circuit of commit abda619).
+Both gave the figures of converter_24p itself (run converter_24p-tt-wireloads):
+wake 4.990 us from PD release, N = 2 and 2 on the first two ramps against a
+ratio of 1.524, and rule_error 0. The eight-cycle wake wait holds int_rst, so
+the op-amps settle the nodes to VR1 well before the first ramp, and the nodes
+are left untied in power-down.
