@@ -7,8 +7,10 @@ of the synthesised netlist of about 990 lv transistors. The analog blocks, the
 level shifters and the always-on power control stay transistors. The view is
 the subcircuit sorvane_ctrl in ``benches/ctrl_cosim.inc``, with the ports of
 the synthesised netlist in the same order, so the top level instances it
-unchanged. The wake row and the supply current are measured on converter_gates,
-which keeps the logic as transistors.
+unchanged. The wake row reads converter_24p, which gave the wake time of the
+logic as transistors to 1 ns at tt, slow and fast. The supply current and the
+count with the synthesised netlist (gates_count) are measured on
+converter_gates, which keeps the logic as transistors.
 
 Boundary
 --------
@@ -129,9 +131,9 @@ where that is simulated:
   them and the isolation release: converter_gates, which runs them as
   transistors;
 * the logic's supply current and leakage: converter_gates and powerdown;
-* timing of the netlist at the slow and fast corners: not simulated. The
-  flow's slack rows are to judge it, and they stand in ``signoff/pending``
-  until the flow is built.
+* timing of the netlist at the slow and fast corners: not simulated here. The
+  flow's rows judge the routed netlist's setup and hold slack at both corners
+  with a 5% derate (``flow/run.sh``).
 
 In power-down, VDDS in this view is loaded by 14 cells only. It charges through
 the header during the VDDD ramp and floats near 1.06 V (converter_24p at tt),
@@ -240,3 +242,30 @@ Records outside the sign-off run, on the extracted core:
 
 The two converter-robustness runs took 302 CPU s together, and the caps-high
 run 213 CPU s.
+
+Further records, run with ``signoff sim records/converter_records.toml BENCH``,
+outside the sign-off run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - record
+     - run
+     - result
+   * - converter_4p, the low end of the range (design review R11), circuit of
+       commit 5d1e7ef
+     - converter_4p-tt, converter_4p-slow, converter_4p-fast
+     - N = 31, 31 against N_ratio 32.03 at tt (rule_error -1, wake 19.49 us);
+       52, 52 against 50.19 at slow (+2); 21, 21 against 22.23 at fast (-1).
+       Compared with the model in the note on the model.
+   * - converter_24p_nodes_low and converter_24p_nodes_high, wake with the
+       floating nodes at a rail (design review R9)
+     - converter_24p-tt-nodes-low, converter_24p-tt-nodes-high
+     - the figures of converter_24p, in the note on the power-down domains
+   * - rst_midramp, RST_N low for 100 ns in a ck1 phase (design review R12)
+     - rst_midramp-tt, -slow, -fast
+     - in the note on the power-down domains
+   * - opamp_reset_kick, the second Miller plates through the resets at fast
+       (design review R14)
+     - opamp_reset_kick-fast-21p, opamp_reset_kick-fast-24p
+     - in the failure note 'Reset kick on the second Miller plates'
