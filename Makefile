@@ -58,8 +58,13 @@ test: build
 	@cat signoff/pending
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) layout-rules
-	signoff run $(CONFIG)
-	signoff run signoff/cvc_core.toml
+	@# the drawn core's run goes beside the converter's at a lower priority, on the cores that the
+	@# converter's last long runs leave idle; its output follows the converter's
+	nice -n 10 signoff run signoff/cvc_core.toml > build/cvc_core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); status=$$?; \
+	wait $$core; core_status=$$?; \
+	echo "signoff run signoff/cvc_core.toml (build/cvc_core.log):"; cat build/cvc_core.log; \
+	test $$status -eq 0 && test $$core_status -eq 0
 
 # records outside the sign-off run, written to doc/
 crossings: build
@@ -130,8 +135,10 @@ converter-caps-high: cosim
 .PHONY: layout layout-rules extracted
 LAYOUT_CELLS := opamp cvc_switch cvc_caps
 
+# the three cells at once: KLayout makes each of their PCells, about 2 s each, on a first build
 layout:
-	for cell in $(LAYOUT_CELLS); do $(PYTHON) layout/$$cell.py --out build/gds/$$cell.gds || exit 1; done
+	pids=""; for cell in $(LAYOUT_CELLS); do $(PYTHON) layout/$$cell.py --out build/gds/$$cell.gds & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
 layout-rules: layout
 	$(PYTHON) layout/rules.py $(LAYOUT_CELLS:%=build/gds/%.gds)

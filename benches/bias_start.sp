@@ -39,6 +39,8 @@ fdesr rr 0 vsense 1
 .options method=gear reltol=1e-4
 
 .control
+* one thread a run: ngspice's OpenMP default is two
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdda) v(pd) v(xdut.start) i(vreta) i(vretb) i(vretc) i(vvdda)

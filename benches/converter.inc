@@ -8,6 +8,8 @@
 .options method=gear rshunt=1e12
 
 .control
+* one thread a run: ngspice's OpenMP default is two
+set num_threads=1
 save v(clk) v(pd) v(fout) v(xdut.d_int_rst) i(vdda) i(vddd) v(unit_top) i(vunit) v(kcx) v(vr1s) v(vr2s) v(vcrs)
 * the run stops at the second FOUT edge, which ends the second judged ramp, so the .tran end only bounds
 * a run that counts more steps; the levels lie beyond VDDD/2 at every corner, so the edge is in the record

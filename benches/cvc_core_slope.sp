@@ -62,6 +62,8 @@ XUNIT unit_top 0 cap_cmim w=25.77u l=25.77u
 
 .tran 1n 2.2u 0 5n
 .control
+* one thread a run: ngspice's OpenMP default is two
+set num_threads=1
 save v(ck1) v(vc8) v(vc24) v(vr1s) v(vr2s) v(unit_top) i(vunit)
 run
 set wr_singlescale

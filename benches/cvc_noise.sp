@@ -41,6 +41,8 @@ XPSWITCH pswitch_node 0 switch_source vdda sg13_hv_pmos w=56u l=0.4u ng=8
 .options rshunt=1e12
 
 .control
+* one thread a run: ngspice's OpenMP default is two
+set num_threads=1
 op
 noise v(ref_node) iref lin 2 1meg 2meg
 noise v(rppd_node) irppd lin 2 1meg 2meg

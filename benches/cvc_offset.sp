@@ -13,6 +13,8 @@ XCVC vdda 0 vddd vr1 vr2 ck1 ck2 ck2a rst hx pd cx_drv cx_sns vc cvc_path
 * the second ck1 ends at 1.888 us and is sampled; the run ends 60 ns later, before a third begins
 .tran 1n 1.95u 0 5n
 .control
+* one thread a run: ngspice's OpenMP default is two
+set num_threads=1
 save v(ck1) v(vc) v(vr1)
 run
 set wr_singlescale

@@ -17,6 +17,8 @@ XCVC24 vdda 0 vddd vr1 vr2 ck1 ck2 ck2a rst hx pd drv24 sns24 vc24 cvc_path
 * the second ck1 ends at 1.888 us and is sampled; the run ends 60 ns later, before a third begins
 .tran 1n 1.95u 0 5n
 .control
+* one thread a run: ngspice's OpenMP default is two
+set num_threads=1
 save v(ck1) v(vc8) v(vc24) v(vr1s) v(vr2s) v(unit_top) i(vunit)
 run
 set wr_singlescale

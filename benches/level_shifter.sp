@@ -16,6 +16,8 @@ coutb out_b 0 0.5p
 .options method=gear reltol=1e-4
 
 .control
+* one thread a run: ngspice's OpenMP default is two
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(in) v(out) v(out_b) v(vdda) v(vddd) i(vvdda) i(vvddd)

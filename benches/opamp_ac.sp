@@ -53,6 +53,8 @@ cwx x 0 0.2p
 .options rshunt=1e12
 
 .control
+* one thread a run: ngspice's OpenMP default is two
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(inp) v(inn) i(vvdda)

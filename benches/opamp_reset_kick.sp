@@ -15,6 +15,8 @@ sorvane op-amp reset kick, the second miller plates and compensation nodes throu
 .tran 1n 7.5u 0 5n
 
 .control
+* one thread a run: ngspice's OpenMP default is two
+set num_threads=1
 save v(vdda) v(xdut.rst) v(xdut.vo) v(xdut.xopb.reset_plate) v(xdut.xopb.comp) v(xdut.vc) v(xdut.ck2) v(xdut.xopa.reset_plate) v(xdut.xopa.comp)
 run
 

@@ -11,10 +11,11 @@ sorvane power-down current with CLK running
 * Gear with a 0.01 fC charge tolerance, because the kit's cells switch charges of a few fC (failure
 * note 'Transistor-level control logic in ngspice'); the current tolerance stays at its default of 1
 * pA, as in converter_gates (failure note 'Time-step stops at the logic's inputs at slow'); no
-* rshunt, whose 1 pS a node would add to the power-down current; trtol 10 in place of 7, as in
-* converter_gates, took a ninth less CPU time for the same current within 0.2 nA at fast (failure
-* note 'CPU time of the test run')
-.options method=gear chgtol=1e-17 klu trtol=10
+* rshunt, whose 1 pS a node would add to the power-down current. trtol stays at its default of 7, as
+* in converter_gates: with 10, which had taken a ninth less CPU time, the slow corner stopped with a
+* too-small time step on the bench's clock driver 1.05 us in, at the header's turn-off, on the circuit
+* of commit 75c6eac (run sorvane; failure note 'CPU time of the test run')
+.options method=gear chgtol=1e-17 klu
 
 .tran 1n 3.8u 0 5n
 .control

@@ -67,6 +67,8 @@ xi_b_reset vdda vdda 0 0 vdda 0 vdda vdda 0 0 vdda frontend cx=24p current_b=1 l
 .options rshunt=1e12
 
 .control
+* one thread a run: ngspice's OpenMP default is two
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 foreach case a_ck1_24p a_ck1_4p a_ck2_24p

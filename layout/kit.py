@@ -50,13 +50,17 @@ def pcell(library, name, **params):
     path = PCELL_DIR / f"{cell_name}.gds"
     if not path.exists():
         PCELL_DIR.mkdir(parents=True, exist_ok=True)
+        # written under a name of this process and then renamed, since the cells' scripts run at once
+        # and may ask for the same PCell
+        scratch = path.with_name(f"{path.stem}.{os.getpid()}.tmp.gds")
         environment = dict(os.environ, KLAYOUT_PATH=str(pathlib.Path(os.environ["PDK_ROOT"])
                                                         / "ihp-sg13g2" / "libs.tech" / "klayout"),
-                           PCELL_NAME=name, PCELL_PARAMS=text, PCELL_OUT=str(path))
+                           PCELL_NAME=name, PCELL_PARAMS=text, PCELL_OUT=str(scratch))
         subprocess.run(["klayout", "-zz", "-r", str(pathlib.Path(__file__).resolve())],
                        env=environment, check=True, stdout=subprocess.DEVNULL)
-        if not path.exists():
+        if not scratch.exists():
             raise RuntimeError(f"KLayout wrote no {path.name} for {name} {text}")
+        os.replace(scratch, path)
     source = gdstk.read_gds(str(path))
     cells = [cell for cell in source.cells if cell.name == name]
     if len(cells) != 1:
