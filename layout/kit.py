@@ -5,6 +5,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import tempfile
 
 if not os.environ.get("PDK_ROOT"):
     raise SystemExit("PDK_ROOT is unset: set it to the folder that holds the ihp-sg13g2 kit")
@@ -51,13 +52,15 @@ def pcell(library, name, **params):
     if not path.exists():
         PCELL_DIR.mkdir(parents=True, exist_ok=True)
         # written under a name of this process and then renamed, since the cells' scripts run at once
-        # and may ask for the same PCell
+        # and may ask for the same PCell; each KLayout gets a temporary folder of its own, because the
+        # kit's PCell library writes its preprocessed modules there under fixed names
         scratch = path.with_name(f"{path.stem}.{os.getpid()}.tmp.gds")
-        environment = dict(os.environ, KLAYOUT_PATH=str(pathlib.Path(os.environ["PDK_ROOT"])
-                                                        / "ihp-sg13g2" / "libs.tech" / "klayout"),
-                           PCELL_NAME=name, PCELL_PARAMS=text, PCELL_OUT=str(scratch))
-        subprocess.run(["klayout", "-zz", "-r", str(pathlib.Path(__file__).resolve())],
-                       env=environment, check=True, stdout=subprocess.DEVNULL)
+        with tempfile.TemporaryDirectory() as private:
+            environment = dict(os.environ, KLAYOUT_PATH=str(pathlib.Path(os.environ["PDK_ROOT"])
+                                                            / "ihp-sg13g2" / "libs.tech" / "klayout"),
+                               PCELL_NAME=name, PCELL_PARAMS=text, PCELL_OUT=str(scratch), TMPDIR=private)
+            subprocess.run(["klayout", "-zz", "-r", str(pathlib.Path(__file__).resolve())],
+                           env=environment, check=True, stdout=subprocess.DEVNULL)
         if not scratch.exists():
             raise RuntimeError(f"KLayout wrote no {path.name} for {name} {text}")
         os.replace(scratch, path)
