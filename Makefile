@@ -135,7 +135,7 @@ converter-caps-high: cosim
 .PHONY: layout layout-rules extracted
 LAYOUT_CELLS := opamp cvc_switch cvc_caps
 
-# the three cells at once: KLayout makes each of their PCells, about 2 s each, on a first build
+# the three cells at once, each script with one KLayout that makes its PCells on a first build
 layout:
 	pids=""; for cell in $(LAYOUT_CELLS); do $(PYTHON) layout/$$cell.py --out build/gds/$$cell.gds & pids="$$pids $$!"; done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status

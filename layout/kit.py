@@ -1,5 +1,6 @@
 """Kit layers, PCells and hand-drawn wiring shared by the CVC core layouts."""
 
+import atexit
 import hashlib
 import os
 import pathlib
@@ -37,7 +38,37 @@ def snap(value):
     return round(round(value / GRID) * GRID, 4)
 
 
-# PCells, made by KLayout one at a time and read back with gdstk
+# PCells, made by one KLayout for each layout script and read back with gdstk
+
+_klayout = None
+
+
+def _klayout_server():
+    """The KLayout that makes this script's PCells, started on the first that is not cached.
+
+    KLayout takes about 2 s to start and load the kit's PCell library, and a cell needs up to 20
+    PCells, so one process serves them all over its standard input. It has a temporary folder of its
+    own, because the kit's PCell library writes its preprocessed modules there under fixed names and
+    the cells' scripts run at once."""
+    global _klayout
+    if _klayout is None:
+        private = tempfile.TemporaryDirectory()
+        environment = dict(os.environ, KLAYOUT_PATH=str(pathlib.Path(os.environ["PDK_ROOT"])
+                                                        / "ihp-sg13g2" / "libs.tech" / "klayout"),
+                           PCELL_SERVER="1", TMPDIR=private.name)
+        process = subprocess.Popen(["klayout", "-zz", "-r", str(pathlib.Path(__file__).resolve())],
+                                   env=environment, stdin=subprocess.PIPE, stdout=subprocess.PIPE, text=True)
+        _klayout = (process, private)
+        atexit.register(_stop_klayout)
+    return _klayout[0]
+
+
+def _stop_klayout():
+    process, private = _klayout
+    process.stdin.close()
+    process.wait(timeout=60)
+    private.cleanup()
+
 
 def pcell(library, name, **params):
     """A reference-ready copy of one of the kit's SG13_dev PCells, cached under build/gds/pcells."""
@@ -52,17 +83,20 @@ def pcell(library, name, **params):
     if not path.exists():
         PCELL_DIR.mkdir(parents=True, exist_ok=True)
         # written under a name of this process and then renamed, since the cells' scripts run at once
-        # and may ask for the same PCell; each KLayout gets a temporary folder of its own, because the
-        # kit's PCell library writes its preprocessed modules there under fixed names
+        # and may ask for the same PCell
         scratch = path.with_name(f"{path.stem}.{os.getpid()}.tmp.gds")
-        with tempfile.TemporaryDirectory() as private:
-            environment = dict(os.environ, KLAYOUT_PATH=str(pathlib.Path(os.environ["PDK_ROOT"])
-                                                            / "ihp-sg13g2" / "libs.tech" / "klayout"),
-                               PCELL_NAME=name, PCELL_PARAMS=text, PCELL_OUT=str(scratch), TMPDIR=private)
-            subprocess.run(["klayout", "-zz", "-r", str(pathlib.Path(__file__).resolve())],
-                           env=environment, check=True, stdout=subprocess.DEVNULL)
-        if not scratch.exists():
-            raise RuntimeError(f"KLayout wrote no {path.name} for {name} {text}")
+        server = _klayout_server()
+        server.stdin.write(f"{name}\t{text}\t{scratch}\n")
+        server.stdin.flush()
+        # the kit's library may print lines of its own; the answer is the first line that starts so
+        while True:
+            answer = server.stdout.readline()
+            if not answer:
+                raise RuntimeError(f"KLayout ended while making {name} {text}")
+            if answer.startswith("pcell: "):
+                break
+        if answer.strip() != "pcell: written" or not scratch.exists():
+            raise RuntimeError(f"KLayout wrote no {path.name} for {name} {text}: {answer.strip()}")
         os.replace(scratch, path)
     source = gdstk.read_gds(str(path))
     cells = [cell for cell in source.cells if cell.name == name]
@@ -75,18 +109,23 @@ def pcell(library, name, **params):
     return cell
 
 
-def write_pcell_from_klayout():
+def serve_pcells_in_klayout():
+    """Inside KLayout: one line NAME<tab>PARAMETERS<tab>OUT a PCell, answered by 'pcell: written'."""
     import pya
-    layout = pya.Layout()
-    layout.technology_name = "sg13g2"
-    params = dict(item.split("=", 1) for item in os.environ["PCELL_PARAMS"].split(",") if item)
-    cell = layout.create_cell(os.environ["PCELL_NAME"], "SG13_dev", params)
-    if cell is None:
-        raise SystemExit(f"no PCell {os.environ['PCELL_NAME']} in SG13_dev")
-    # a library proxy is written only below a cell of the layout's own
-    holder = layout.create_cell("holder")
-    holder.insert(pya.CellInstArray(cell.cell_index(), pya.Trans()))
-    layout.write(os.environ["PCELL_OUT"])
+    for line in sys.stdin:
+        name, text, out = line.rstrip("\n").split("\t")
+        layout = pya.Layout()
+        layout.technology_name = "sg13g2"
+        params = dict(item.split("=", 1) for item in text.split(",") if item)
+        cell = layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            print(f"pcell: no PCell {name} in SG13_dev", flush=True)
+            continue
+        # a library proxy is written only below a cell of the layout's own
+        holder = layout.create_cell("holder")
+        holder.insert(pya.CellInstArray(cell.cell_index(), pya.Trans()))
+        layout.write(out)
+        print("pcell: written", flush=True)
 
 
 def bbox(cell, layer):
@@ -441,7 +480,7 @@ class Rows:
         return left_end
 
 
-if __name__ == "__main__" and "PCELL_NAME" in os.environ:
-    write_pcell_from_klayout()
+if __name__ == "__main__" and "PCELL_SERVER" in os.environ:
+    serve_pcells_in_klayout()
 elif __name__ == "__main__":
-    sys.exit("kit.py is imported by the layout scripts, or run by KLayout to make one PCell")
+    sys.exit("kit.py is imported by the layout scripts, or run by KLayout to make their PCells")
