@@ -4,10 +4,13 @@
 * the delays are those of the note 'Co-simulated control logic'
 
 * xspice devices cut trtol to 1 for the whole circuit, so it is set here before the bench's own control
-* block; 20 in place of the default 7 took a third less CPU time at slow and 12 pF, and gave the same
-* counts and wake times at every corner (note 'Run time of the co-simulated converter benches')
+* block; 10 in place of the default 7 took an eighth less CPU time at slow and 12 pF with the same
+* counts and wake times (note 'Run time of the co-simulated converter benches'). 20 took a third
+* less, but on the circuit of commit a4aa642 converter_12p stopped with a too-small time step at the
+* crossing of the fast process and -40 C, and converter_4p at tt, where 10 ran through (note 'Single
+* stops of the co-simulated converter benches at logic edges')
 .control
-set xtrtol=20
+set xtrtol=10
 .endc
 
 .subckt sorvane_ctrl CLK RST_N PD TRIP ck1 ck2 ck2a int_rst hx cmp_clk bias_pd FOUT pd_ack ready VDDD VSS

@@ -36,3 +36,27 @@ Fix
 The converter benches set rshunt = 1e12. At 2 V it draws 2 pA, which moves a
 held 2.5 pF plate by less than 2 uV over a ramp. The step-count runs, the
 records and the eight mismatch samples were all run again with it.
+
+Later stops
+-----------
+
+With xtrtol = 20 (note 'Run time of the co-simulated converter benches'), two
+runs on the circuit after the failure note 'Lost step at 12 pF and tt' stopped
+with "Timestep too small ... cause unrecorded" at the same instant each time
+they were run:
+
+* converter_12p at the crossing of the fast process with -40 C, 3.6 V, at
+  0.698 us, as the phases start (run crossings, commit a4aa642);
+* converter_4p at tt, at 33.75 us in its second ramp, also with PD released
+  10 ns later and with the sensor's gap 0.0045% narrower, but not with it
+  0.0045% wider (runs converter_4p-tt, -tt-pd310 and -tt-gap2.2134, commits
+  d82c433 and 8d0b6b7).
+
+Copies of the first, cut at 1.2 us, stopped the same way with itl4 = 50, and
+ran through with xtrtol = 10 or 7, with reltol = 1e-4 (three times the CPU
+time), or with either integrator switch of that failure note as it had been.
+So the stops hang on the time steps that xtrtol = 20 lets the integrator take,
+not on one node. The co-simulated benches take xtrtol = 10, which the note on
+their run time measured at 178 against 136 CPU s at slow and 12 pF with the
+same figures.
+
