@@ -71,3 +71,7 @@ all, the extraction of the three drawn cells included, with every count and
 wake time as before (runs converter_12p-tt-xtrtol20 and the five like it):
 n_error +0.443 / -0.044 / -0.101 at 12 pF and +0.476 / +0.300 / -0.354 at
 24 pF, tt / slow / fast.
+
+The benches later went back to xtrtol = 10, because with 20 two runs stopped
+with a too-small time step (note 'Single stops of the co-simulated converter
+benches at logic edges').
