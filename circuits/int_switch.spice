@@ -16,11 +16,12 @@ XMS3N C1R CK1 VR1 VSS sg13_hv_nmos w=12u l=0.45u ng=2
 XMS3P C1R CK1_B VR1 VDDA sg13_hv_pmos w=6u l=0.4u ng=2
 
 * C1 and C1H right plates to the summing node in ck2
-* NMOS alone: both ends sit at VR1 and the ck2 kick pulls C1R below it, so a PMOS carries only charge;
-* with the 6u PMOS that was here every step ran 1.0 mV longer at 12 pF and tt, and C1's switch charge
-* referred to Cx was +88, +37 and +122 fF at tt, slow and fast, against +19, -29 and +40 fF without it
-* (failure note 'Lost step at 12 pF and tt')
+* kept small because its channel charge lands on C2 every step; the PMOS stays, because without it
+* the charge turned negative at slow, where it adds to the CVC's offset (4 pF at slow counted 55
+* against a ratio of 50.19), and converter_12p stopped with a too-small time step at the crossing of
+* the slow process and 125 C (failure note 'Lost step at 12 pF and tt')
 XMS4N C1R CK2 XB VSS sg13_hv_nmos w=12u l=0.45u ng=2
+XMS4P C1R CK2_B XB VDDA sg13_hv_pmos w=6u l=0.4u ng=2
 
 * C1H left plate to vc during the reset ck1
 XMH1N C1HL RST VC VSS sg13_hv_nmos w=8u l=0.45u ng=2
@@ -41,7 +42,7 @@ XMS6P C2R RST_B VR1 VDDA sg13_hv_pmos w=6u l=0.4u ng=2
 
 * output to the summing node in reset, op-amp B in unity gain
 * 294 ohm at slow against 4 pF on XB; the PMOS is sized so that its channel charge on XB at the end
-* of reset cancels the NMOS's: the reset's half step and the first transfer then come to 1.50 steps
+* of reset cancels the NMOS's: the reset's half step and the first transfer then come to 1.49 steps
 * at 12 pF and tt, against 1.53 with an 8u PMOS (failure note 'Lost step at 12 pF and tt')
 XMS7N OUT RST XB VSS sg13_hv_nmos w=16u l=0.45u ng=4
 XMS7P OUT RST_B XB VDDA sg13_hv_pmos w=32u l=0.4u ng=4
