@@ -101,11 +101,12 @@ Simulator settings
 ------------------
 
 ngspice cuts trtol to 1 for the whole circuit once any XSPICE device is
-present. ``benches/ctrl_cosim.inc`` sets ``xtrtol=20`` in a control block ahead
+present. ``benches/ctrl_cosim.inc`` sets ``xtrtol=10`` in a control block ahead
 of the testbench's own. The default of 7 gave the same counts and wake times
-at every corner, and took half as much CPU time again at slow and 12 pF (202
-against 136 s; see the failure note on the run time of the co-simulated
-converter benches). The testbenches integrate
+and took 202 against 178 CPU s at slow and 12 pF (see the failure note on the
+run time of the co-simulated converter benches). 20 took 136 s, but two runs
+stopped with a too-small time step with it (note 'Single stops of the
+co-simulated converter benches at logic edges'). The testbenches integrate
 with Gear at the default reltol, abstol and chgtol and a 5 ns maximum step, because
 trapezoidal integration and longer steps stopped them (see the failure note on
 time-step stops of the co-simulated converter benches). Gear with reltol 1e-4
@@ -144,11 +145,13 @@ latch is set.
 Results
 -------
 
-Step counts of the sign-off run (run sorvane), on the extracted CVC core. N is
-the count of the first two ramps after wake, N_ratio the capacitor-ratio value
-with the unit capacitor at the corner, and the error the worse of the two.
-The time is the wall time of each run folder, on an 8-core machine running
-eight single-thread runs at once, so it bounds the CPU time from above.
+Step counts of the sign-off run in the CI run of commit 613cd8d (run sorvane),
+on the extracted CVC core. N is the count of the first two ramps after wake,
+N_ratio the capacitor-ratio value with the unit capacitor at the corner, the
+error the worse of the two, and rule the count less the design rule's integer
+ceil(N_ratio - 0.5). The time is the wall time of each run folder, on an 8-core
+machine running eight single-thread runs at once, so it bounds the CPU time
+from above.
 
 .. list-table::
    :header-rows: 1
@@ -158,6 +161,7 @@ eight single-thread runs at once, so it bounds the CPU time from above.
      - N
      - N_ratio
      - error
+     - rule
      - wake (us)
      - time (s)
    * - converter_12p
@@ -165,48 +169,53 @@ eight single-thread runs at once, so it bounds the CPU time from above.
      - 4, 4
      - 3.557
      - +0.443
+     - +0
      - 5.99
-     - 181
+     - 138
    * - converter_12p
      - slow
      - 4, 4
      - 4.044
      - -0.044
+     - +0
      - 5.99
-     - 197
+     - 144
    * - converter_12p
      - fast
      - 3, 3
      - 3.101
      - -0.101
+     - +0
      - 5.49
-     - 187
+     - 115
    * - converter_24p
      - tt
      - 2, 2
      - 1.524
      - +0.476
+     - +0
      - 4.99
-     - 142
+     - 113
    * - converter_24p
      - slow
      - 2, 2
      - 1.700
      - +0.300
+     - +0
      - 4.99
-     - 139
+     - 117
    * - converter_24p
      - fast
      - 1, 1
      - 1.354
      - -0.354
+     - +0
      - 4.49
-     - 129
+     - 90
 
-In the CI run of commit a6e0f11 (``bash .ci/run`` on a fresh clone, eight
-cores, with the same figures), where fewer runs shared the machine, the runs
-took 143 to 173 s at 12 pF and 106 to 136 s at 24 pF, within the 3 CPU-minute
-aim a run.
+Each run took 90 to 143 s of wall time, within the 3 CPU-minute aim a run,
+with three record runs outside CI sharing the machine at the lowest
+priority.
 
 Records outside the sign-off run, on the extracted core:
 

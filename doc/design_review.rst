@@ -179,9 +179,9 @@ built, is named as such and stands in the pending list.
        the 17 MHz limit before any wiring.
      - Tail 70 uA and each half of the input pair 280/2 um (see the note on
        the op-amp's bandwidth with the slow process hot).
-     - opamp_ugbw_crossing (at least 20 MHz on the schematic, 21.5 MHz at
-       slow_hot, run crossings); opamp_ugbw on the extracted op-amp in
-       signoff/cvc_core.toml.
+     - opamp_ugbw_crossing (at least 20 MHz, 22.4 MHz at slow_hot, run
+       crossings of commit 613cd8d, with the drawn core from its extraction);
+       opamp_ugbw on the extracted op-amp in signoff/cvc_core.toml.
    * - R8
      - blocking
      - With VDDA and the references up and VDDD at 0 V, both nodes of every
@@ -192,9 +192,9 @@ built, is named as such and stands in the pending list.
        while VDDD is absent, with no static current (failure note 'Level
        shifters with VDDD absent').
      - the project's rows vddd_absent_vdda, vddd_absent_vr1, vddd_absent_vr2
-       and vddd_absent_vcr at every corner at 125 C, met (VDDA 0.089, 0.038
-       and 0.263 uA at tt, slow and fast, runs vddd_absent-*), recorded in
-       the note on the power-down domains.
+       and vddd_absent_vcr at every corner at 125 C, met (VDDA 0.090, 0.039
+       and 0.264 uA at tt, slow and fast, run sorvane of the CI run of commit
+       613cd8d), recorded in the note on the power-down domains.
    * - R9
      - major
      - In power-down the op-amps' outputs are off, so VC, VO, the summing nodes
@@ -213,7 +213,10 @@ built, is named as such and stands in the pending list.
        24 pF N = 1 against a ratio of 1.524 gives -0.524.
      - The converter testbenches also print rule_error, the count less the
        design rule's integer ceil(N_ratio - 0.5), and the sweep prints the
-       same for the model.
+       same for the model. The row then caught a lost step at 12 pF and tt,
+       and the PMOS of the integrator's reset switch MS7 was widened so that
+       its charge at the end of reset cancels (failure note 'Lost step at
+       12 pF and tt').
      - project rows steps_12p_rule and steps_24p_rule (0 is met) at every
        corner; the rule column of the model sweep.
    * - R11
@@ -225,9 +228,10 @@ built, is named as such and stands in the pending list.
        integrator's per-step part (op-amp B's offset, C1's switch charge, gain
        error) and the comparator's part, each referred to Cx in fF.
      - model bench at every corner (step_offset_ff, comparator_offset_ff);
-       converter_4p at tt, slow and fast (records, outside CI: N = 31, 52 and
-       21 against rules of 32, 50 and 22); both in the note on the model and in
-       the datasheet.
+       converter_4p at tt, slow and fast (records, outside CI, on the circuit
+       after the repair of the failure note 'Lost step at 12 pF and tt': N =
+       30, 48 and 20 against rules of 32, 50 and 22; before it 31, 52 and 21);
+       both in the note on the model and in the datasheet.
    * - R12
      - minor
      - At reset entry ck2 rose through the OR isolation one inverter before

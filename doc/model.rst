@@ -50,7 +50,9 @@ Parameters
 The model testbench (bench model, ``python3 -m model.bench``) simulates the blocks from the corner's
 netlist, with the drawn op-amp, CVC switches and C_R/C_F array from their extracted layout. The
 switch gates are driven from bench sources at VDDA level through 100 ohm with 2 ns edges, and the
-op-amps and the comparator take 10 uA from bench current sources.
+op-amps and the comparator take 10 uA from bench current sources. Figures of bench model in the CI
+run of commit 613cd8d (run sorvane), with the reset switch of the integrator widened (failure note
+'Lost step at 12 pF and tt'):
 
 .. list-table::
    :header-rows: 1
@@ -77,24 +79,24 @@ op-amps and the comparator take 10 uA from bench current sources.
      - 27.74
    * - cvc_offset_mv
      - as above
-     - -0.32
-     - -1.03
+     - -0.31
+     - -1.00
      - +0.54
    * - int_gain_error_pct
      - integrator from VC held at 100 and 400 mV above VR1
      - +0.37
      - +0.09
-     - +0.20
+     - +0.29
    * - c1_charge_fc
      - as above, less VosB
-     - 5.53
-     - 2.32
-     - 7.76
+     - +5.48
+     - +2.29
+     - +7.37
    * - first_gain_error_pct, first_offset_mv
      - as above, the reset cycle's transfer
-     - +0.33, 4.92
-     - +0.08, 2.87
-     - +0.82, 6.21
+     - +0.33, -0.65
+     - +0.08, -1.63
+     - +0.82, -1.02
    * - comparator_offset_mv
      - VCR searched by successive approximation with the input at 2.1 V
      - -0.065
@@ -114,7 +116,7 @@ op-amps and the comparator take 10 uA from bench current sources.
 The comparator's offset lies within the 0.13 mV resolution of its search at every corner. The
 testbench also writes vr1, vr2 and vcr (1.6, 2.1 and 2.1 V, its own sources), c1_pf (ten units of
 a quarter of the measured unit), bias_start_us (4 us, the startup row's limit) and
-unbiased_decision (1). One run takes about 22 CPU seconds at each corner.
+unbiased_decision (1). One run took 12 to 14 s of wall time at each corner in that CI run.
 
 Model against the transistors
 -----------------------------
@@ -122,8 +124,7 @@ Model against the transistors
 The same testbench runs five CVC and integrator chains at Cx = 4, 8, 16, 20 and 24 pF. Each makes a
 reset cycle without C1H and then one plain transfer, and the step per clock is the increase of VO
 between the two slot-7 readings. The model is run at the same capacitance with VCR out of reach. Rows
-model_step_8p, model_step_16p and model_step_24p hold the error within 2%. Runs model-tt-no-c1h,
-model-slow-no-c1h and model-fast-no-c1h, at the commit that brought this table:
+model_step_8p, model_step_16p and model_step_24p hold the error within 2%. The same CI run:
 
 .. list-table::
    :header-rows: 1
@@ -137,39 +138,39 @@ model-slow-no-c1h and model-fast-no-c1h, at the commit that brought this table:
      - fast error (%)
    * - 4 pF
      - 16.80
-     - +0.19
+     - +0.20
      - 9.86
-     - -0.19
-     - 24.77
-     - +1.02
+     - -0.18
+     - 24.75
+     - +0.87
    * - 8 pF
      - 79.44
      - -0.07
      - 66.50
      - +0.01
-     - 94.56
-     - -0.06
+     - 94.54
+     - -0.03
    * - 16 pF
      - 204.64
      - -0.07
-     - 179.89
+     - 179.88
      - -0.02
-     - 234.70
-     - -0.53
+     - 234.69
+     - -0.47
    * - 20 pF
      - 267.25
      - -0.08
      - 236.59
      - -0.04
-     - 304.08
-     - -0.38
+     - 304.17
+     - -0.34
    * - 24 pF
      - 329.95
      - -0.10
      - 293.26
      - -0.03
-     - 368.72
-     - +1.00
+     - 368.95
+     - +1.01
 
 The chains leave C1H out of their reset cycle so that the plain transfer starts one step above VR1,
 below VCR, as every plain transfer of the converter does. With C1H in, the plain transfer at 24 pF and
@@ -187,7 +188,7 @@ Errors referred to Cx
 Every plain transfer carries VosB and Q1/C1, so over a ramp they act as a fixed sensor error of
 C_F/(VR2 - VR1) times their sum. The gain error scales Cx - C_R and is given at 4 pF. The comparator's
 offset moves the trip once a ramp and is given at 4 pF as well. A positive figure means that the
-converter reads high. Runs model-tt-no-c1h, model-slow-no-c1h and model-fast-no-c1h, as above:
+converter reads high. The same CI run:
 
 .. list-table::
    :header-rows: 1
@@ -203,28 +204,32 @@ converter reads high. Runs model-tt-no-c1h, model-slow-no-c1h and model-fast-no-
    * - C1's switch charge
      - +87.7
      - +36.7
-     - +122.2
+     - +117.9
    * - gain error at 4 pF
      - +3.7
      - +0.6
-     - +2.6
+     - +3.8
    * - integrator per step, in all (step_offset_ff)
      - +93.0
-     - +38.2
-     - +126.3
+     - +38.1
+     - +123.2
    * - comparator at 4 pF (comparator_offset_ff)
      - +0.1
      - -0.1
      - -0.2
    * - CVC offset
-     - -12.4
+     - -12.3
      - -43.9
-     - +19.6
+     - +19.4
 
 C1's switch charge is most of the integrator's part of the error of design review R11, and the
-comparator's part is below 1 fF at every corner. The whole converter at 4 pF on transistors (bench
-converter_4p, runs converter_4p-tt, converter_4p-slow and converter_4p-fast, outside CI, on the
-circuit of commit 5d1e7ef) and the model at 4 pF (the sweep below) count:
+comparator's part is below 1 fF at every corner. At slow the CVC's offset outweighs the integrator's
+part in the model, so its steps are smaller than the ratio's there and the model counts above the
+rule; at tt and fast the integrator's part leads and the counts lie below it. Without the PMOS of the
+summing-node switch (attempt 1 of the failure note 'Lost step at 12 pF and tt') the same bench put
+C1's switch charge at +19.4, -29.4 and +40.2 fF (CI run of commit d82c433). The whole converter at
+4 pF on transistors (bench converter_4p, outside CI, runs converter_4p-tt, converter_4p-slow and
+converter_4p-fast on commit 613cd8d) and the model at 4 pF (the sweep below) count:
 
 .. list-table::
    :header-rows: 1
@@ -237,25 +242,25 @@ circuit of commit 5d1e7ef) and the model at 4 pF (the sweep below) count:
    * - tt
      - 32.03
      - 32
-     - 31, 31
+     - 30, 30
      - 30
    * - slow
      - 50.19
      - 50
-     - 52, 52
+     - 48, 48
      - 51
    * - fast
      - 22.23
      - 22
-     - 21, 21
+     - 20, 20
      - 20
 
-The model counts one step fewer than the transistors at every corner, so its per-step error is
-larger than the converter's by about 1/N of a step. The block runs drive the switch gates from bench
-sources with 2 ns edges rather than through the level shifters, so the charge they measure can
-differ from the converter's by the difference in gate edges. At slow the CVC's offset (-43.9 fF)
-outweighs the integrator's part (+38.2 fF), so the steps are smaller than the ratio's and both the
-model and the converter count above the rule.
+The model counts as the transistors at tt and fast and three steps more at slow. The count at 4 pF
+is 6.3%, 4.4% and 10.0% below the ratio at tt, slow and fast. These counts hold to about two: with
+the co-simulated benches at xtrtol = 20 in place of 10 the same circuit counted 30, 50 and 20 (runs
+of commit c4debc3; note 'Single stops of the co-simulated converter benches at logic edges'). The block runs drive the switch gates from
+bench sources with 2 ns edges rather than through the level shifters, so the charge they measure can
+differ from the converter's by the difference in gate edges.
 
 Sweep
 -----
@@ -264,7 +269,8 @@ Sweep
 steps, and prints N (the third ramp after wake), F = 2 MHz/(2N), N_ratio from the capacitor ratio
 with C_R and C_F at the corner, and N - ceil(N_ratio - 0.5) as rule (design review R10). The table
 below is written by the sweep, and ``doc/plots/transfer_curve.py`` draws the curve from its
-output. The sweep took 74 CPU seconds, the extraction of the drawn cells included.
+output. When it was added, on commit 25d8611, the sweep took 74 CPU seconds, the extraction of the
+drawn cells included.
 
 .. image:: transfer_curve.png
 

@@ -212,6 +212,10 @@ of 4 us. The run marked before is the same testbench on commit f2dbed9. At
      - 0.0004
      - 117
 
+In the CI run of commit 613cd8d (run sorvane) the same bench gave VDDA 0.090,
+0.039 and 0.264 uA, VR1 0.040, 0.017 and 0.112 uA, VR2 0.022, 0.008 and
+0.068 uA and VCR 0.0003 to 0.0004 uA at tt, slow and fast.
+
 Sizes chosen for leakage
 ------------------------
 
@@ -233,7 +237,8 @@ Figures
 The powerdown testbench runs the whole converter with the logic as
 transistors, enters power-down from the running controller with CLK running,
 and averages both supplies once the header is off and VDDS has settled. At
-125 C, in the sign-off run (run sorvane), against the specification's 1 uA:
+125 C, in the sign-off run of the CI run of commit 613cd8d (run sorvane),
+against the specification's 1 uA:
 
 .. list-table::
    :header-rows: 1
@@ -246,26 +251,26 @@ and averages both supplies once the header is off and VDDS has settled. At
      - entry (us)
      - time (s)
    * - tt
-     - 0.191
-     - 0.093
-     - 0.097
+     - 0.209
+     - 0.108
+     - 0.101
      - 0.14
      - 0.34
-     - 426
+     - 338
    * - slow
-     - 0.064
-     - 0.043
+     - 0.070
+     - 0.048
      - 0.022
      - 0.11
      - 0.34
-     - 450
+     - 356
    * - fast
-     - 0.732
-     - 0.268
-     - 0.463
+     - 0.783
+     - 0.301
+     - 0.482
      - 0.23
      - 0.34
-     - 421
+     - 328
 
 Entry is the time from the PD request to the header's turn-off. The time is
 the wall time of each run folder with eight single-thread runs sharing eight

@@ -60,3 +60,10 @@ not on one node. The co-simulated benches take xtrtol = 10, which the note on
 their run time measured at 178 against 136 CPU s at slow and 12 pF with the
 same figures.
 
+At 4 pF, where a ramp holds 20 to 55 transfers, the counts moved with the
+setting. On the circuit of that note's attempt 1, xtrtol = 10 counted 31 at
+tt, 53 at slow and 21 at fast (runs converter_4p-tt-xtrtol10, -slow-xtrtol10
+and -fast-xtrtol10, commit 6e7dc43), where 20 had counted 55 at slow and 21
+at fast, and 32 at tt with the sensor's gap 0.0045% wider. The records at
+4 pF are therefore taken at 10, the benches' setting.
+

@@ -124,3 +124,49 @@ cvc_offset-slow-six-cycles, outside the project's run folders) settle at
 -0.945, -0.917 and -0.915 mV by the fifth ck1. The old bench read them at
 the fourth ck1 as -1.053, -0.948 and -0.932 mV, and the held start reads
 -0.962, -0.919 and -0.916 mV (run cvc_offset-slow-held-start).
+
+Later runs
+----------
+
+The wall time came to be held as well: ``make test`` within 30 minutes on 8
+cores. The CI run of commit 75c6eac took 32.4 minutes and 119 CPU minutes for
+the converter's sign-off run alone; the drawn core's was not reached, because
+the converter's failed. From the file times of its run folders: 112 s of build
+before the first simulation, then runs in the order of the rows, so that
+converter_gates started 341 s into the converter's run, behind cvc_offset,
+the step-count benches and powerdown, and its slow run took 1545 s.
+
+12. Ten decks ran ngspice with its OpenMP default of two threads, since only
+    the others set num_threads = 1 (a copy of converter_12p at tt took 51 s of
+    wall time and 99 s of CPU with two threads, 66 s and 65 s with one). Every
+    deck now sets one thread. Kept.
+13. The layout scripts made each PCell in a KLayout of its own, about 2 s
+    each for 40 PCells on a first build: 78 s for the three cells. They now
+    run at once, each with one KLayout that makes all its PCells over its
+    standard input, in a temporary folder of its own (the kit's PCell library
+    writes its preprocessed modules to fixed names there, and two KLayouts at
+    once had failed on one of them). A first build takes 3 s, with the same
+    polygons in every cell. Kept.
+14. The drawn core's sign-off run goes beside the converter's at nice 10, on
+    the cores that converter_gates leaves idle. Kept.
+15. powerdown went back to trtol = 7 (benches/powerdown.sp says why), at 298
+    to 322 s a run.
+
+The CI run of commit a4aa642 then passed in 24.9 minutes on 8 cores and took
+112 CPU minutes: build 27 s, converter_gates started at 241 to 255 s and took
+918 to 1202 s, the converter's spec check 1422 s and its faults 46 s, and the
+drawn core's run ended before the converter's. The CI run of commit d82c433,
+with attempts 12, 14 and 15 and the cells drawn at once but with a KLayout a
+PCell, had taken 30.3 minutes and 127 CPU minutes while record runs outside CI
+shared the machine.
+
+16. The co-simulated benches went from xtrtol = 20 to 10, because with 20 two
+    record runs stopped (note 'Single stops of the co-simulated converter
+    benches at logic edges'): converter_12p and converter_24p took 90 to 143 s
+    a run in place of 68 to 106 s.
+
+The CI run of commit 613cd8d, the final circuit, passed in 29.4 minutes and
+128 CPU minutes while three converter_4p record runs shared the machine at
+the lowest priority; its converter_gates runs took 1096 to 1428 s against 918
+to 1202 s in the run of a4aa642. With these changes ``make test`` is within
+both limits, and the failure is mended.

@@ -42,104 +42,97 @@ runs from VDDD (1.08 to 1.32 V) on the kit's sg13g2 standard cells.
 
 ## Results
 
-Figures of the CI run of commit 0e726c9 (`bash .ci/run` on a fresh clone with
-an empty HOME): SIGNOFF OPEN for sorvane, where only the rows of the parts not
-built yet are open, and SIGNOFF PASS for cvc_core. The op-amp, cvc_switch and
-cvc_caps are simulated from their extracted layout (`make extracted`); every
-other block from its schematic. signoff's table marks rows of this
-configuration, which is of kind models, as met "on the schematic" all the
-same. tt is 3.3 V, 27 C, VDDD 1.2 V; slow is ss, 3.0 V, -40 C, 1.08 V with the
-high capacitor and resistor corners; fast is ff, 3.6 V, 125 C, 1.32 V with the
-low ones.
+Figures of the CI run of commit 613cd8d (`bash .ci/run` on a fresh clone with
+an empty HOME): SIGNOFF PASS for sorvane and SIGNOFF PASS for cvc_core. The
+op-amp, cvc_switch and cvc_caps are simulated from their extracted layout
+(`make extracted`); every other block from its schematic with estimated wire
+loads. signoff's table marks rows of this configuration, which is of kind
+models, as met "on the schematic" all the same. tt is 3.3 V, 27 C, VDDD 1.2 V;
+slow is ss, 3.0 V, -40 C, 1.08 V with the high capacitor and resistor corners;
+fast is ff, 3.6 V, 125 C, 1.32 V with the low ones. The datasheet
+(`doc/datasheet.rst`) gives the same figures with their sources.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| function_typical_12p, steps_12p (n_error at 12 pF) | -1 to 1 | +0.443 (N = 4, N_ratio 3.557, F = 250 kHz) | -0.044 (N = 4, N_ratio 4.044) | -0.101 (N = 3, N_ratio 3.101) |
-| function_typical_24p, steps_24p (n_error at 24 pF) | -1 to 1 | +0.476 (N = 2, N_ratio 1.524, F = 500 kHz) | +0.300 (N = 2, N_ratio 1.700) | -0.354 (N = 1, N_ratio 1.354) |
-| wake (converter_gates) | at most 10 us | 4.99 us | 4.99 us | 4.49 us |
-| supply_current (converter_gates, 3.3 V, 27 C) | at most 2.4 mA | 1.242 mA | 1.105 mA | 1.427 mA |
-| powerdown_current (125 C, CLK running) | at most 1 uA | 0.191 uA | 0.064 uA | 0.731 uA |
-| cvc_offset (30 samples a corner) | -6 to 6 mV | -0.81 to -0.74 mV | -0.96 to -0.90 mV | -0.49 to -0.39 mV |
-| cvc_slope | -2 to 2 % | -0.276 % | -0.431 % | -0.378 % |
+| function_typical_12p, steps_12p (n_error at 12 pF) | -1 to 1 | +0.443 (N = 4, 4, N_ratio 3.557, F = 250 kHz) | -0.044 (N = 4, 4, N_ratio 4.044) | -0.101 (N = 3, 3, N_ratio 3.101) |
+| steps_12p_rule (project row, N less ceil(N_ratio - 0.5)) | 0 | 0 | 0 | 0 |
+| function_typical_24p, steps_24p (n_error at 24 pF) | -1 to 1 | +0.476 (N = 2, 2, N_ratio 1.524, F = 500 kHz) | +0.300 (N = 2, 2, N_ratio 1.700) | -0.354 (N = 1, 1, N_ratio 1.354) |
+| steps_24p_rule (project row) | 0 | 0 | 0 | 0 |
+| wake (converter_24p) | at most 10 us | 4.99 us | 4.99 us | 4.49 us |
+| supply_current (converter_gates, 3.3 V, 27 C, 1.2 V) | at most 2.4 mA | 1.245 mA | 1.107 mA | 1.428 mA |
+| gates_count (project row, converter_gates n_error) | -1 to 1 | +0.472 | +0.296 | -0.357 |
+| powerdown_current (125 C, CLK running) | at most 1 uA | 0.209 uA | 0.070 uA | 0.783 uA |
+| vddd_absent_vdda (project row, VDDD at 0 V, 125 C) | at most 1 uA | 0.090 uA | 0.039 uA | 0.264 uA |
+| vddd_absent_vr1, _vr2, _vcr (project rows) | at most 1 uA each | 0.040, 0.022, 0.0003 uA | 0.017, 0.008, 0.0003 uA | 0.112, 0.068, 0.0004 uA |
+| cvc_offset (30 samples a corner) | -6 to 6 mV | -0.71 to -0.63 mV | -0.87 to -0.81 mV | -0.38 to -0.25 mV |
+| cvc_slope | -2 to 2 % | -0.280 % | -0.436 % | -0.380 % |
 | opamp_gain | at least 69 dB | 85.5 dB | 85.1 dB | 84.4 dB |
 | opamp_ugbw | at least 17 MHz | 31.6 MHz | 37.9 MHz | 25.7 MHz |
 | opamp_pm | at least 55 deg | 68.3 deg | 70.5 deg | 62.5 deg |
 | stability (least loop margin) | at least 55 deg | 79.2 deg | 83.7 deg | 73.3 deg |
-| startup | at most 4 us | 1.34 us | 1.54 us | 1.16 us |
-| threshold_error (project row, 30 samples a corner) | -35 to 35 mV | -16.0 to -3.7 mV | -11.0 to +0.8 mV | -17.2 to -4.8 mV |
-| gates_count (project row, converter_gates n_error) | -1 to 1 | +0.472 (N = 2, 2, as the RTL) | | |
-| cvc_noise (stretch row, estimate) | at most 2 fF | 5.27 fF | 4.47 fF | 6.46 fF |
+| startup | at most 4 us | 1.35 us | 1.52 us | 1.22 us |
+| threshold_error (project row, 30 samples a corner) | -35 to 35 mV | -11.0 to +1.4 mV | -6.5 to +4.8 mV | -11.0 to +2.0 mV |
+| model_step_8p, _16p, _24p (model against transistors) | -2 to 2 % | -0.07, -0.07, -0.10 % | +0.01, -0.02, -0.03 % | -0.03, -0.47, +1.01 % |
+| model_linearity (stretch row) | at most 1 % | 1.5e-07 % | 1.6e-07 % | 1.4e-07 % |
+| cvc_noise (stretch row, an estimate) | at most 2 fF | 5.27 fF, missed | 4.47 fF, missed | 6.46 fF, missed |
+| logic_bench (failed checks) | 0 | 0 | | |
+| logic_reset (unknown outputs) | 0 | 0 | | |
 | flow_violations | 0 | 0 | | |
 | flow_setup_slow, flow_setup_fast | at least 0 ns | | 17.661 ns | 18.174 ns |
 | flow_hold_slow, flow_hold_fast | at least 0 ns | | 0.543 ns | 0.110 ns |
-| logic_reset | 0 | 0 | | |
-| model_step_*, logic_bench | | not built yet | | |
 
-The rows cvc_noise, flow_* and logic_reset come from runs of their benches on
-their own at commit b09ebb9 (`signoff sim`), not from that CI run. The flow rows
-stand at tt in the table of signoff, and their slow and fast columns above are
-the flow's own timing corners.
+The step counts and the wake come from converter_12p and converter_24p, which
+co-simulate the RTL with kit cells at its boundary (note 'Co-simulated control
+logic'); supply_current and gates_count from converter_gates, with the
+synthesised logic as transistors, run at the supply point of each process;
+powerdown_current and the vddd_absent rows from the whole converter with the
+logic as transistors as well. The model rows come from the bench model (note
+'Real-number model'). logic_bench, logic_reset and the flow rows simulate no
+corner: they stand at tt in signoff's table, and the slow and fast columns of
+the flow rows above are the flow's own timing corners. The planted faults
+startup_open, cf_19_units and slot3_gap were caught in this run (the rows
+startup, cvc_slope and logic_bench failed on the patched copies), and
+cr_in_cf_layout by LVS in the run of the drawn core.
 
-The step counts come from converter_12p and converter_24p, which co-simulate
-the RTL with kit cells at its boundary (note 'Co-simulated control logic'); wake,
-supply_current and gates_count from converter_gates, with the synthesised
-logic as transistors. converter_gates gives every node 1 fF to ground, without
-which it stopped with a too-small time step at the slow process (failure note
-'Time-step stops at the logic's inputs at slow'), and ran with trtol = 10,
-which cut its run time by about a tenth with the same wake times and counts
-and supply currents within 0.5 uA (runs converter_gates-trtol10 and sorvane).
-It now runs with the default trtol of 7 again, because with 10 the typical run
-stopped with a too-small time step once the VDDD detector was added (1497 CPU s
-at tt with 7, run converter_gates-tt-trtol7).
+converter_gates gives every node 1 fF to ground, without which it stopped with
+a too-small time step at the slow process (failure note 'Time-step stops at
+the logic's inputs at slow'), and runs at the default trtol of 7.
 
 The drawn CVC core is judged on its own by `signoff run signoff/cvc_core.toml`
-(DRC, LVS and the op-amp and CVC rows on the extracted netlists; run
-cvc_core, SIGNOFF PASS, 315 CPU seconds): gain 85.6 / 85.2 / 84.4 dB,
-unity-gain frequency 31.9 / 38.4 / 25.9 MHz, phase margin 68.3 / 70.3 /
-62.4 deg and CVC slope -0.28 / -0.45 / -0.19 % at tt / slow / fast, with zero
-DRC errors, an LVS match and the planted fault cr_in_cf_layout caught. See the note 'Layout of the CVC core'.
+(DRC, LVS and the op-amp and CVC rows on the extracted netlists; run cvc_core
+of the same CI run, SIGNOFF PASS): gain 85.6 / 85.2 / 84.4 dB, unity-gain
+frequency 31.9 / 38.4 / 25.9 MHz, phase margin 68.3 / 70.3 / 62.4 deg and CVC
+slope -0.28 / -0.45 / -0.19 % at tt / slow / fast, with zero DRC errors, an
+LVS match and the planted fault cr_in_cf_layout caught. See the note 'Layout
+of the CVC core'.
 
-Records outside the sign-off run (notes 'Co-simulated control logic', 'Power-down
-domains', 'Crossings of the operating ranges' and 'Reset kick on the second Miller plates'): converter_24p with two elements reordered (N = 2, +0.476)
-and with 1 kohm references (N = 1, -0.524); converter_12p with every cap_cmim
-8% high (N = 4, +0.055); converter_12p over mismatch at fast (eight samples,
--0.105 to -0.100); the op-amps' second Miller plates through the integrator
-resets at fast, where op-amp B's plate rose at most 0.287 V over VDDA at 21 pF
-and no node went below VSS; PD asserted 0.83 of the way up a ramp and released 5 us later (no overlap
-of ck1 and ck2, FOUT low in power-down, the first ramp after wake a full
-2.01 cycles like the one before); and every row of the crossings met at all five (run crossings, on the
-schematic: op-amp bandwidth at least 21.5 MHz, start-up 0.97 to 1.48 us,
-steps_12p -0.101 to -0.047 and steps_24p -0.354 to +0.299).
+Records outside the sign-off run are kept in the notes, each with its run and
+the commit of the circuit it ran on: the whole converter at 4 pF (note on the
+model: N = 30, 48 and 20 at tt, slow and fast against the rule's 32, 50
+and 22); wake with the floating nodes of power-down at either rail, RST_N
+low in a ck1 phase and PD in the middle of a ramp (note 'Power-down domains');
+converter_24p with two elements reordered and with 1 kohm references,
+converter_12p with every cap_cmim 8% high and over mismatch at fast (note
+'Co-simulated control logic'); the op-amps' second Miller plates through the
+resets at fast (failure note 'Reset kick on the second Miller plates'); and
+the crossings of the operating ranges (`doc/crossings.rst`, run crossings of
+commit 613cd8d, every row met at all five crossings). Apart from the
+4 pF runs and the crossings, these records ran before the integrator's reset
+switch was widened (failure note 'Lost step at 12 pF and tt') and were not run
+again.
 
-Run time. The CI run of 0e726c9 passed in 36.7 minutes on 8 cores and took
-223 CPU minutes, over the guidance of 200 CPU minutes, as the CI runs of
-5121732 and 50bb6b9 did with 222 and 241. Since 5121732 the co-simulated
-converter benches run with xtrtol = 20, the cvc benches hold the safe state
-while the bias starts, powerdown runs with trtol = 10 and threshold_12p
-searches VCR by successive approximation (failure note 'CPU time of the test
-run'). Run on its own, the extraction of the drawn cells included, each bench
-then took:
-
-| bench | CPU time | aim | runs |
-|---|---|---|---|
-| converter_12p, converter_24p | 87 to 143 s a run | 3 minutes a run | converter_12p-tt-xtrtol20 and the five like it |
-| powerdown | 313 to 337 s a run | 10 minutes a run | powerdown-tt-trtol10, -slow-, -fast- |
-| converter_gates | 1154 to 1602 s of wall time a run, six runs sharing the machine | 30 minutes a run | converter_gates-trtol10 |
-| cvc_offset | 383 to 493 s for 30 samples | | cvc_offset-tt-held-start, -slow-, -fast- |
-| threshold_12p | 235 to 242 s for 30 samples | | threshold_12p-tt-search, -slow-, -fast- |
-
-By these runs the changes save about 30 CPU minutes, but the total of the CI
-run did not fall. With eight runs on the eight cores a run's time moved from
-one CI run to the next by more than the changes saved: powerdown took 410 to
-446 s against 372 to 400 s in the CI run of 5121732, with a ninth less work,
-and converter_12p 133 to 167 s against 145 to 172 s, with a third less. In the CI run of 0e726c9 the
-runs' wall times add up to 139 minutes for converter_gates, 28 for cvc_offset,
-22 for powerdown, 13 for the step-count benches, 9 for threshold_12p and 3 for
-the rest; each step-count run took 98 to 167 s. converter_gates stays the
-largest part, and its typical run is made twice because the supply_current
-row's point (3.3 V, 27 C, 1.2 V) is the typical corner itself. What was tried
-to shorten it is in the failure notes 'Transistor-level control logic in
-ngspice' and 'CPU time of the test run'.
+Run time. The CI run of 613cd8d passed in 29.4 minutes on 8 cores and took
+128 CPU minutes, within the 30 minutes and 180 CPU minutes that `make test` is
+held to, while three record runs outside CI (converter_4p, at the lowest
+priority) shared the machine. The CI run of a4aa642, with nothing else
+running and the co-simulated benches at xtrtol = 20 in place of 10, passed in
+24.9 minutes and 112 CPU minutes. signoff starts runs in the order of the
+rows, so converter_gates, whose three runs are the longest (1096 to 1428 s in
+the run of 613cd8d, 918 to 1202 s in that of a4aa642), started about 4.7
+minutes in, after cvc_offset (90 samples, 1080 CPU s), the step-count benches
+and powerdown. The drawn core's run goes beside the converter's at a lower
+priority and ended first. What changed to bring the test run within its
+limits is in the failure note 'CPU time of the test run'.
 
 The control logic goes through the kit's stock OpenROAD-flow-scripts
 (`flow/run.sh`, `make flow`) with its own configuration, SDC, track pitches and
@@ -165,8 +158,8 @@ first checks that an rppd resistor and fully-on sg13_hv switches of both types
 make 4kTR in `.noise`. Their ratios were 1.000 and 1.003 to 1.014 at every
 corner, and the estimate is printed only while they hold.
 
-Open: the model and the logic bench, and the cvc_noise stretch row is missed.
-Each stands in `signoff/pending` with its reason.
+The cvc_noise stretch row is missed, and stands in `signoff/pending` with its
+best figures and the failure note that records three attempts.
 
 ## Commands
 
@@ -187,18 +180,20 @@ output frequency F (f_khz).
 
     make test
 
-is the test command.
+is the test command. It prints the open items of `signoff/pending`, runs the
+tests of the measurement and layout code under `tests/`, measures the project's
+two layout rules on the drawn GDS (`make layout-rules`), and then runs
+`signoff run signoff/sorvane.toml` (the whole converter, every row at every
+corner, the model, the logic's checks and its flow) and, beside it at a lower
+priority, `signoff run signoff/cvc_core.toml` (the drawn CVC core: DRC, LVS
+and its rows on the extracted netlists), whose output it prints after the
+converter's. It fails when either run fails. `.ci/run` installs what the
+project uses and calls it.
 
     make flow
 
 runs the control logic through the stock OpenROAD flow into `build/flow` and
-prints its route violations and slacks, as the flow bench does. It prints the open items of `signoff/pending`, runs the
-tests of the measurement and layout code under `tests/`, measures the project's
-two layout rules on the drawn GDS (`make layout-rules`), and then runs
-`signoff run signoff/sorvane.toml` (the whole converter, every row at every
-corner) and `signoff run signoff/cvc_core.toml` (the drawn CVC core: DRC, LVS
-and its rows on the extracted netlists). `.ci/run` installs what the project
-uses and calls it.
+prints its route violations and slacks, as the flow bench does.
 
 Records outside the sign-off run, each written to `doc/`:
 
@@ -211,6 +206,11 @@ Records outside the sign-off run, each written to `doc/`:
     make sweep                      the model bench at each corner and the model from 4 to 24 pF, into doc/model_sweep.rst
     make opamp-reset-kick           the op-amps' second Miller plates through the integrator resets at fast
     make rst-midramp                RST_N pulsed low for 100 ns in a ck1 phase, the overlap of ck1 and ck2
+
+and, with `signoff sim records/converter_records.toml BENCH --corner CORNER`,
+converter_4p (the whole converter at 4 pF, note 'Co-simulated control logic')
+and converter_24p_nodes_low and converter_24p_nodes_high (wake with the
+floating nodes of power-down started at a rail, note 'Power-down domains').
 
 ## Tools
 
@@ -227,6 +227,10 @@ Records outside the sign-off run, each written to `doc/`:
 
 ## Documents
 
+- `doc/datasheet.rst`: the macro's datasheet, with its electrical
+  characteristics (`doc/characteristics.rst`, generated by
+  `doc/plots/characteristics.py` from the sign-off runs' values) and plots made
+  by the scripts under `doc/plots/`.
 - `doc/design_review.rst`: the project's design review table, with the test or
   run that covers each finding.
 - `doc/cosimulation.rst`: the co-simulated control logic, its boundary cells and
