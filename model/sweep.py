@@ -12,6 +12,7 @@ import subprocess
 import sys
 
 from measure.converter import n_ratio
+from measure.revision import commit
 from model.simulate import ROOT, SimulationError, compile_model, sensor_run
 
 CONFIG = "signoff/sorvane.toml"
@@ -22,15 +23,6 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 ERROR_FIGURES = ["opamp_b_offset_ff", "c1_charge_ff", "gain_error_4p_ff", "step_offset_ff", "comparator_offset_ff",
                  "cvc_offset_ff"]
 ROWS = ["model_step_8p", "model_step_16p", "model_step_24p", "model_linearity"]
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                            text=True)
-    if head.returncode != 0:
-        raise SimulationError("git cannot name the commit")
-    return head.stdout.strip() + ("+" if status.stdout.strip() else "")
 
 
 def block_runs(corner):
@@ -132,7 +124,7 @@ def main():
             figures, parameters, verdicts = block_runs(corner)
             results[corner] = {"figures": figures, "verdicts": verdicts,
                                "points": sweep(vvp, parameters, figures["unit_pf"])}
-    except (SimulationError, OSError) as error:
+    except (SimulationError, OSError, RuntimeError) as error:
         print(f"model.sweep: {error}", file=sys.stderr)
         return 1
 

@@ -4,9 +4,12 @@
 import argparse
 import csv
 import pathlib
-import subprocess
 import sys
 import tomllib
+
+# the project's root, for its measure package, since make runs this file as a script
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
+from measure.revision import commit  # noqa: E402
 
 HEADER = """Crossings of the operating ranges
 =================================
@@ -21,17 +24,6 @@ supply, and the passives against the transistors.
    :header-rows: 1
 
 """
-
-
-def commit():
-    """The short hash of the checkout, with + when its tracked files differ from it."""
-    try:
-        revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                                  check=True).stdout.strip()
-        dirty = subprocess.run(["git", "diff", "--quiet", "HEAD"]).returncode != 0
-    except (OSError, subprocess.CalledProcessError):
-        sys.exit("git cannot name the commit of the run")
-    return revision + ("+" if dirty else "")
 
 
 def limit_text(row):
