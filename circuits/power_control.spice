@@ -68,6 +68,6 @@ XISOCMP CMP_CLK C_CMP_CLK iso_b VDDD VSS sg13g2_and2_1
 XISOBIAS BIAS_PD C_BIAS_PD iso_late VDDD VSS sg13g2_or2_1
 
 * FOUT isolation and pad driver in one cell
-XISOFOUT FOUT C_FOUT iso_b VDDD VSS sg13g2_and2_2 ; 15 ns edges into 5 pF, 38 nA where a buf_8 leaks 150 nA
+XISOFOUT FOUT C_FOUT iso_b VDDD VSS sg13g2_and2_2 ; drives the pin, 38 nA where a buf_8 leaks 150 nA
 
 .ends power_control

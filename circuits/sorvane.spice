@@ -12,8 +12,10 @@ XPWR VDDD VSS VDDS CLK RST_N PD core_clk core_rst_n core_pd pd_ack ready
 + d_ck1 d_ck2 d_ck2a d_int_rst d_hx d_cmp_clk d_bias_pd FOUT power_control
 
 * vddd detector
-* HOLD is high while VDDD is absent and sets every shifter to the safe state, so either supply may come
-* first and VDDD may be switched off with VDDA up
+* With VDDA within its operating range, HOLD is high while VDDD is absent and sets every shifter to
+* the safe state, so either supply may come first and VDDD may be switched off with VDDA up. While VDDA
+* ramps up from zero the shifters are undefined until HOLD can hold them, and CK1 and CK2 can join VR1
+* to VR2.
 XVDDDET VDDA VSS VDDD HOLD vddd_detector
 
 * level shifters, one a phase, each held at its safe level

@@ -98,7 +98,7 @@ Pins
    * - FOUT
      - output
      - VDDD
-     - pulse output, 15 ns edges into 5 pF, low in power-down and reset
+     - pulse output, driven by a kit and2_2 on VDDD, low in power-down and reset
 
 Operating conditions
 --------------------
@@ -131,9 +131,10 @@ Operating conditions
      - 16
      -
 
-Either supply may come up first, and VDDD may be switched off while VDDA stays up. Without VDDD a
-detector on VDDA holds every level shifter in its safe state, and the analog core draws less than a
-microamp from VDDA and from each reference.
+Either supply may come up first, and VDDD may be switched off while VDDA stays up. With VDDA within
+its operating range and VDDD absent, a detector on VDDA holds every level shifter in its safe state,
+and the analog core draws less than a microamp from VDDA and from each reference. While VDDA ramps up
+from zero the references carry a load, as Supply order under Power-down, wake and reset describes.
 
 Electrical characteristics
 --------------------------
@@ -147,6 +148,11 @@ CVC switches and C_R/C_F array are simulated from their extracted layout and eve
 its schematic with estimated wire loads.
 
 .. include:: characteristics.rst
+
+The op-amp rows (opamp_gain, opamp_ugbw and opamp_pm) and the stability row are taken with an ideal
+10 uA bias current into each op-amp. In the macro the bias block supplies this current, which
+follows its rppd resistor over the corners and is lowest at slow, so these rows do not show how the
+op-amps' figures in the macro move from corner to corner.
 
 The step counts on transistors at 4 pF lie outside the sign-off run and are given in Low end below.
 
@@ -222,7 +228,10 @@ Op-amp
 
 Op-amps A and B are the same NMOS-input two-stage Miller amplifier with an rppd nulling resistor. A
 second Miller capacitor is switched in while the integrator is reset. The plot shows the open-loop
-gain and phase at each corner with the CVC load at 24 pF, from the extracted layout.
+gain and phase at each corner with the CVC load at 24 pF, from the extracted layout. The testbench
+feeds the op-amp an ideal 10 uA bias current. The macro's own bias current follows the bias block's
+rppd resistor over the corners and is lowest at slow, so the spread of the curves over the corners
+is not the spread in the macro.
 
 .. image:: opamp_bode.png
 
@@ -257,7 +266,10 @@ turns ck1 off at the shifter outputs before ck2 turns on, so the two phases neve
 RST_N rises the logic synchronises the release over two CLK edges and wakes as from power-down.
 
 Supply order. A chip that powers up with PD high enters power-down through the logic once its clock
-runs. With VDDD absent the VDDD detector holds every level shifter in the safe state.
+runs. With VDDD absent and VDDA within its operating range, the VDDD detector holds every level
+shifter in the safe state. While VDDA ramps up from zero, the level-shifter outputs are undefined
+until the detector can hold them. CK1 and CK2 can then be high together and join VR1 to VR2 through
+the CVC switches, so the references see that load during the ramp.
 
 Layout
 ------

@@ -33,8 +33,8 @@ runs from VDDD (1.08 to 1.32 V) on the kit's sg13g2 standard cells.
 | int_switch | `circuits/int_switch.spice` | sampling, transfer and offset-storing reset switches of the integrator, with the half-C1 branch |
 | int_caps | `circuits/int_caps.spice` | C1 = 10, C1H = 5 and C2 = 16 units of 0.25 pF, common centroid |
 | comparator | `circuits/comparator.spice` | rppd-loaded NMOS preamp, StrongARM latch, NAND SR latch cleared in the safe state, down-shift to VDDD |
-| level_shifter | `circuits/level_shifter.spice` | VDDD to VDDA shifter with true and complement outputs, held at its safe level while VDDD is absent |
-| vddd_detector | `circuits/vddd_detector.spice` | VDDD-present detector on VDDA, whose HOLD output sets every shifter to the safe state |
+| level_shifter | `circuits/level_shifter.spice` | VDDD to VDDA shifter with true and complement outputs, held at its safe level while VDDD is absent and VDDA is within its operating range |
+| vddd_detector | `circuits/vddd_detector.spice` | VDDD-present detector on VDDA, whose HOLD output sets every shifter to the safe state while VDDD is absent and VDDA is within its operating range |
 | power_control | `circuits/power_control.spice` | always-on part on VDDD: PD and RST_N receivers, power-down latch, sg13_hv PMOS header and clamp of the switched logic rail, power-on reset, clock gate and the isolation gates towards the shifters and FOUT |
 | control | `rtl/sorvane_ctrl.sv` | slot counter, phases, trip capture, FOUT, power-down acknowledgement, wake wait and reset; synthesised onto sg13g2 cells on the switched rail, and placed and routed by the kit's stock OpenROAD flow (`flow/`) |
 | top | `circuits/sorvane.spice` | the converter; it instances the blocks, the power control and the control logic |
