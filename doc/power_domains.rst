@@ -127,9 +127,9 @@ Supply order
 Either supply may come up first, and VDDD may be switched off while VDDA stays
 up within its operating range. Without VDDD every shifter input and its
 complement are at 0 V, so a shifter's latch has no pull-down on and cannot
-follow the isolation (failure note 'Level shifters with VDDD absent'). The VDDD detector
-(``circuits/vddd_detector.spice``) on VDDA drives HOLD high while VDDD is
-absent and VDDA is within its operating range. HOLD turns on an NMOS beside one
+follow the isolation (failure note 'Level shifters with VDDD absent'). The
+VDDD detector (``circuits/vddd_detector.spice``) on VDDA drives HOLD high while
+VDDD is absent and VDDA is within its operating range. HOLD turns on an NMOS beside one
 pull-down of each shifter, which sets its latch to the safe level of the table
 above with no static current, so the bias is off and the comparator cleared as
 in power-down.
@@ -139,9 +139,10 @@ detector's node through its two diode-connected PMOS and its pull-up, while the
 shifters' latches already rise with VDDA. Until the detector holds them, the
 shifter outputs are undefined. CK1 and CK2 can then be high together, and the
 CVC switches join VR1 to VR2, so the references carry that load during the
-ramp. The testbenches ramp VDDA and the references up, but none of them judges
-the shifter outputs or the reference currents during that ramp. The
-vddd_absent testbench below averages its currents over its last microsecond.
+ramp. The whole-converter testbenches ramp VDDA and the references up, but
+none of them judges the shifter outputs or the reference currents during that
+ramp. The vddd_absent testbench below averages its currents over its last
+microsecond.
 
 The detector senses VDDD on the gate of an sg13_hv NMOS. Its pull-up is a
 VDDD-gated PMOS below two diode-connected PMOS, so that with VDDD up it draws
